@@ -8,6 +8,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from oltrig.netlist import NetlistError, read_subcircuit
+
 
 # LAYERS
 
@@ -64,53 +66,10 @@ class Label:
 # SCHEMATIC
 
 def read_ports(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"schematic {path} does not exist")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LefError(f"cannot read schematic {path}: {error}") from None
-
-    statements = []
-    for line in text.splitlines():
-        line = re.split(r";|\s\$", line, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-
-    found = []
-    for statement in statements:
-        tokens = statement.split()
-        if tokens[0].lower() != ".subckt":
-            continue
-        if len(tokens) < 2:
-            raise LefError(f"{path}: .subckt line without a name")
-        found.append((tokens[1], tokens[2:]))
-
-    if not found:
-        raise LefError(f"{path} has no .subckt line")
-    matches = [tokens for name, tokens in found if name == cell]
-    if not matches:
-        names = ", ".join(sorted(name for name, _ in found))
-        raise LefError(f"{path} has no .subckt {cell} line (it defines {names})")
-    if len(matches) > 1:
-        raise LefError(f"{path} defines .subckt {cell} {len(matches)} times")
-
-    ports = []
-    for token in matches[0]:
-        if "=" in token or token.lower() == "params:":
-            break
-        ports.append(token)
-    if not ports:
-        raise LefError(f"{path}: .subckt {cell} has no ports")
-    repeated = sorted({port for port in ports if ports.count(port) > 1})
-    if repeated:
-        raise LefError(f"{path}: .subckt {cell} repeats port {', '.join(repeated)}")
-    return ports
+        return list(read_subcircuit(path, cell).ports)
+    except NetlistError as error:
+        raise LefError(str(error)) from None
 
 
 # LAYOUT
