@@ -1,0 +1,323 @@
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+
+from oltrig.netlist import NetlistError, parse_value, read_subcircuit, split_parameters
+
+
+class StressError(Exception):
+    pass
+
+
+# DEVICE RATINGS
+# SG13G2 Process Specification, sections 2.1 NMOS and 2.2 PMOS (thin oxide,
+# 1.65 V) and sections 2.4 HV-NMOS and 2.5 HV-PMOS (thick oxide, 3.3 V from
+# the stated gate length up). The same limit applies to VGS, VGD and VDS.
+THIN_OXIDE = {"sg13_lv_nmos", "sg13_lv_pmos"}
+THICK_OXIDE = {"sg13_hv_nmos": Decimal("0.6e-6"), "sg13_hv_pmos": Decimal("0.5e-6")}
+THIN_LIMIT = 1.65
+THICK_LIMIT = 3.3
+PAIRS = ("vgs", "vgd", "vds")
+
+# Kit devices with no gate oxide to rate. An unknown model is an error, so a
+# MOS of another name can never pass unchecked.
+NOT_MOS = {
+    "bondpad", "cap_cmim", "cap_rfcmim", "dantenna", "dpantenna", "ddnwpsub", "dpwdnw",
+    "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv", "isolbox",
+    "npn13g2", "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t",
+    "ntap1", "ptap1", "pnpmpa", "rhigh", "rppd", "rsil", "schottky_nbl1",
+}
+PASSIVE = {"c", "r", "l"}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    length: Decimal
+    limit: float
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    voltages: dict
+
+
+@dataclass(frozen=True)
+class Stress:
+    device: Device
+    pair: str
+    volts: float
+    point: str
+
+    @property
+    def ratio(self):
+        return self.volts / self.device.limit
+
+    def describe(self):
+        device = self.device
+        return (
+            f"{device.name} ({device.model}, L {micrometres(device.length)} um) "
+            f"{self.pair.upper()} {self.volts:.4f} V of {device.limit} V, ratio {self.ratio:.4f}, "
+            f"at {self.point}"
+        )
+
+
+@dataclass(frozen=True)
+class Result:
+    stresses: tuple
+    values: dict
+
+    @property
+    def worst(self):
+        return max(self.stresses, key=lambda stress: stress.ratio)
+
+    @property
+    def ratio(self):
+        return self.worst.ratio
+
+    @property
+    def passed(self):
+        return self.ratio <= 1.0
+
+    def find(self, device, pair, point):
+        for stress in self.stresses:
+            if stress.device.name == device and stress.pair == pair and stress.point == point:
+                return stress
+        raise StressError(f"no {pair} of {device} at {point}")
+
+    def current(self, point, source):
+        key = f"i({source.lower()})"
+        values = self.values[point]
+        if key not in values:
+            raise StressError(f"point {point} has no current {key}")
+        return values[key]
+
+    def report(self):
+        lines = []
+        for device in dict.fromkeys(stress.device for stress in self.stresses):
+            own = [stress for stress in self.stresses if stress.device == device]
+            lines.append(max(own, key=lambda stress: stress.ratio).describe())
+        lines.append(f"worst: {self.worst.describe()}")
+        return lines
+
+
+def micrometres(length):
+    return format((length * Decimal("1e6")).normalize(), "f")
+
+
+# NETLIST
+
+def read_devices(netlist, cell):
+    try:
+        subcircuit = read_subcircuit(netlist, cell)
+    except NetlistError as error:
+        raise StressError(str(error)) from None
+
+    devices = []
+    unrated = []
+    for statement in subcircuit.statements:
+        where = f"{netlist}:{statement.line}"
+        name = statement.tokens[0]
+        kind = name[0].lower()
+        if kind in PASSIVE:
+            if len(statement.tokens) < 4:
+                raise StressError(f"{where}: {name} needs two nodes and a value")
+            continue
+        if kind != "x":
+            raise StressError(f"{where}: cannot classify {name}, which is not a kit device")
+        try:
+            positional, parameters = split_parameters(statement.tokens[1:])
+        except NetlistError as error:
+            raise StressError(f"{where}: {error}") from None
+        if not positional:
+            raise StressError(f"{where}: {name} has no model")
+        model = positional[-1].lower()
+        nodes = positional[:-1]
+        if model in NOT_MOS:
+            continue
+        if model not in THIN_OXIDE and model not in THICK_OXIDE:
+            raise StressError(f"{where}: cannot classify {name} of model {positional[-1]}")
+        if len(nodes) != 4:
+            raise StressError(f"{where}: {name} has {len(nodes)} nodes, a {model} has 4")
+        if "l" not in parameters:
+            raise StressError(f"{where}: {name} has no length")
+        try:
+            length = parse_value(parameters["l"])
+        except NetlistError as error:
+            raise StressError(f"{where}: length of {name}: {error}") from None
+
+        if model in THIN_OXIDE:
+            limit = THIN_LIMIT
+        elif length >= THICK_OXIDE[model]:
+            limit = THICK_LIMIT
+        else:
+            unrated.append(
+                f"{name} ({model}, L {micrometres(length)} um) is unrated: "
+                f"the rating holds from L {micrometres(THICK_OXIDE[model])} um"
+            )
+            continue
+        drain, gate, source, _ = (node.lower() for node in nodes)
+        devices.append(Device(name, model, drain, gate, source, length, limit))
+
+    if unrated:
+        raise StressError(f"{netlist}: " + "; ".join(unrated))
+    if not devices:
+        raise StressError(f"{netlist}: .subckt {cell} has no MOS device to check")
+    return subcircuit.ports, devices
+
+
+# SIMULATION
+
+def write_deck(path, header, netlist, cell, ports, point):
+    missing = [port for port in ports if port not in point.voltages]
+    unknown = [node for node in point.voltages if node not in ports]
+    if missing:
+        raise StressError(f"point {point.name} gives no voltage to {', '.join(missing)}")
+    if unknown:
+        raise StressError(f"point {point.name} drives {', '.join(unknown)}, not ports of {cell}")
+
+    lines = [
+        f"stress check of {cell} at {point.name}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"xdut {' '.join(ports)} {cell}",
+    ]
+    for port in ports:
+        lines.append(f"v{port} {port} 0 dc {float(point.voltages[port])!r}")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "op",
+        f"write {path.with_suffix('.raw').name}",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ngspice goes on after most faults and still writes a file, so its log is
+# read for them as well as the result's plot name.
+FAILURES = re.compile(r"^\s*error|singular matrix|simulation\(s\) aborted|transient op started", re.IGNORECASE | re.MULTILINE)
+
+
+def run_point(folder, header, netlist, cell, ports, point, index):
+    if shutil.which("ngspice") is None:
+        raise StressError("ngspice is not on PATH")
+    deck = folder / f"stress_{index}.sp"
+    raw = deck.with_suffix(".raw")
+    log = deck.with_suffix(".out")
+    raw.unlink(missing_ok=True)
+    write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, point)
+    with log.open("w") as stream:
+        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if finished.returncode != 0:
+        raise StressError(f"ngspice failed at {point.name} (exit {finished.returncode}), see {log}")
+    failure = FAILURES.search(text)
+    if failure:
+        line = text[failure.start():].splitlines()[0].strip()
+        raise StressError(f"the operating point at {point.name} failed ({line}), see {log}")
+    return read_raw(raw, "Operating Point")
+
+
+def read_raw(path, plot):
+    path = Path(path)
+    if not path.is_file():
+        raise StressError(f"no ngspice result {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    names = []
+    values = None
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            count = int(header.get("No. Variables", "0"))
+            for entry in lines[number + 1:number + 1 + count]:
+                fields = entry.split()
+                if len(fields) < 2:
+                    raise StressError(f"{path}: garbled variable line {entry!r}")
+                names.append(fields[1].lower())
+        elif line.startswith("Values:"):
+            values = " ".join(lines[number + 1:]).split()
+            break
+        elif ":" in line and not names:
+            key, _, value = line.partition(":")
+            header[key.strip()] = value.strip()
+
+    if header.get("Plotname") != plot:
+        raise StressError(f"{path} holds plot {header.get('Plotname')!r}, not {plot!r}")
+    if not names or values is None:
+        raise StressError(f"{path} has no variables or no values")
+    if header.get("No. Points") != "1" or len(values) != len(names) + 1:
+        raise StressError(f"{path} does not hold exactly one point of {len(names)} values")
+    try:
+        numbers = [float(value) for value in values[1:]]
+    except ValueError:
+        raise StressError(f"{path} has a value that is not a number") from None
+    return {name: number for name, number in zip(names, numbers)}
+
+
+# EVALUATION
+
+def node_voltage(values, node, ports, point, device):
+    if node in ("0", "gnd"):
+        return 0.0
+    key = f"v({node})" if node in ports else f"v(xdut.{node})"
+    if key not in values:
+        raise StressError(f"node {node} of {device} is not in the result at {point}")
+    return values[key]
+
+
+# Magic lists the drain and source of a symmetric device either way round, so
+# a log line may name as VGS what the schematic calls VGD. Both are checked.
+def evaluate(devices, ports, results):
+    ports = {port.lower() for port in ports}
+    stresses = []
+    for point, values in results.items():
+        for device in devices:
+            gate = node_voltage(values, device.gate, ports, point, device.name)
+            drain = node_voltage(values, device.drain, ports, point, device.name)
+            source = node_voltage(values, device.source, ports, point, device.name)
+            pairs = {"vgs": gate - source, "vgd": gate - drain, "vds": drain - source}
+            for pair in PAIRS:
+                stresses.append(Stress(device, pair, abs(pairs[pair]), point))
+    if not stresses:
+        raise StressError("nothing to check")
+    return Result(tuple(stresses), dict(results))
+
+
+def check(netlist, cell, header, points, folder):
+    if not points:
+        raise StressError("no operating point")
+    names = [point.name for point in points]
+    if len(set(names)) != len(names):
+        raise StressError(f"operating points repeat a name: {', '.join(names)}")
+    if not Path(header).is_file():
+        raise StressError(f"model header {header} does not exist")
+
+    ports, devices = read_devices(netlist, cell)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    results = {}
+    for index, point in enumerate(points, start=1):
+        results[point.name] = run_point(folder, header, netlist, cell, ports, point, index)
+    return evaluate(devices, ports, results)
+
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise StressError(f"{name} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise StressError(f"{name} is {value!r}, not a number") from None

@@ -1,0 +1,6 @@
+* Two thick-oxide transistors with their own gates, listed A then B
+
+.subckt pair d ga gb s b
+XA d ga s b sg13_hv_nmos w=1u l=0.6u ng=1
+XB d gb s b sg13_hv_nmos w=1u l=0.6u ng=1
+.ends

@@ -1,0 +1,68 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+KIT = "ihp-sg13g2"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+MOS_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib")
+
+
+# KIT MODELS FOR NGSPICE
+# signoff gives its benches a model header and a .spiceinit that loads the
+# kit's OSDI models. Tests that run ngspice outside signoff write their own.
+
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    folder = Path(root) / KIT / "libs.tech" / "ngspice"
+    if not folder.is_dir():
+        pytest.fail(f"kit ngspice folder not found: {folder}")
+    return folder
+
+
+@pytest.fixture
+def spice_models(tmp_path, monkeypatch):
+    def write(temp=27, libraries=MOS_LIBRARIES):
+        kit = kit_folder()
+        folder = tmp_path / f"models_{temp}_{len(libraries)}"
+        folder.mkdir(parents=True, exist_ok=True)
+        init = ["set num_threads=1", "set ng_nomodcheck"]
+        init += [f"osdi {kit / 'osdi' / name}" for name in OSDI]
+        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+        header = folder / "header.spice"
+        lines = [f".lib {kit / 'models' / library} mos_tt" for library in libraries]
+        header.write_text("\n".join(lines + [f".temp {temp}"]) + "\n")
+        monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+        return header
+
+    return write
+
+
+@pytest.fixture
+def header(spice_models):
+    return spice_models()
+
+
+# PLAIN DECKS
+# A second simulation for the figures of our own code: a short deck that
+# prints one expression, read without the code under test.
+
+@pytest.fixture
+def plain_ngspice(tmp_path):
+    def run(header, netlist, circuit, expression):
+        deck = tmp_path / "plain.sp"
+        deck.write_text(
+            "plain deck\n"
+            f".include {header}\n.include {netlist}\n{circuit}\n"
+            f".control\nop\nprint {expression}\n.endc\n.end\n"
+        )
+        output = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+        assert output.returncode == 0, output.stdout + output.stderr
+        printed = [line for line in output.stdout.splitlines() if line.strip().startswith(expression)]
+        assert len(printed) == 1, output.stdout
+        return float(printed[0].split("=")[1])
+
+    return run
