@@ -1,0 +1,56 @@
+import os
+import sys
+from pathlib import Path
+
+from oltrig.stress import Point, StressError, check, environment_value
+
+CELL = "oltrig_stack_finger"
+SINK_PAD_VOLTS = 0.4
+
+
+def operating_points(vddio, vtol):
+    off = {"gate_top": vddio, "gate_bottom": 0.0, "trig": 0.0, "iovss": 0.0}
+    return [
+        Point("pad_low", {"pad": 0.0, **off}),
+        Point("pad_vddio", {"pad": vddio, **off}),
+        Point("pad_tolerance", {"pad": vtol, **off}),
+        Point("sink", {"pad": SINK_PAD_VOLTS, **off, "gate_bottom": vddio}),
+    ]
+
+
+def measure(netlist, header, folder, vddio, vtol):
+    result = check(netlist, CELL, header, operating_points(vddio, vtol), folder)
+
+    # The pad current flows into the pad, out of the source's positive node.
+    leak = -result.current("pad_tolerance", "vpad")
+    sink = -result.current("sink", "vpad")
+    return result, {"stress_ratio": result.ratio, "leak_na": leak * 1e9, "isink_ma": sink * 1e3}
+
+
+def main():
+    try:
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        header = os.environ["SIGNOFF_HEADER"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"finger_dc: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        vddio = environment_value("SIGNOFF_VDDIO")
+        vtol = environment_value("SIGNOFF_VTOL")
+        result, figures = measure(netlist, header, folder / "finger_dc", vddio, vtol)
+    except StressError as error:
+        print(f"finger_dc: {error}", file=sys.stderr)
+        return 1
+
+    for line in result.report():
+        print(line)
+    print(f"stress_ratio = {figures['stress_ratio']:.6f}")
+    print(f"leak_na = {figures['leak_na']:.6g}")
+    print(f"isink_ma = {figures['isink_ma']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
