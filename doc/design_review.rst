@@ -1,8 +1,129 @@
 Design review
 =============
 
-The table of the first review's findings R1 to R10 comes with the stress
-checker and is still open on the pending list.
+First review
+------------
+
+The first review of the plan gave findings R1 to R10. Each row gives the
+failing case, the severity the review gave it, the fix and the test or run
+that covers it. Where that test belongs to a part not built yet, the row names
+the part, and the part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 29 7 29 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Inside the pad, trig and iovss share the substrate and lvs treats the
+       tap as a wire, so no node of the extracted pad carries the trigger
+       current and a von_v read from it has no value.
+     - high
+     - von_v is read from the pad current on every bench. The trigger
+       current is measured only on the trigger cells, where trig is a port.
+     - Not built yet. The rows ``pad_off_cold`` and ``pad_off_hot`` come with
+       the pad, and the ``trigger_d*_off_*`` rows with the trigger cells.
+   * - R2
+     - A trig strap moved from the fingers' strips onto the iovss guard ring
+       gives the same extracted netlist, so lvs and every bench pass while
+       no trigger current reaches the fingers.
+     - high
+     - A trig connectivity check of our own traces trig through metal, vias
+       and contacts only, and a fault ``trigger_strap`` must fail it.
+     - Not built yet. Both come with the pad.
+   * - R3
+     - One 3.3 V limit for every device passes a thin-oxide transistor at
+       3.3 V and a 0.45 um thick-oxide transistor, and VDS is never looked
+       at.
+     - high
+     - The stress checker (``oltrig/stress.py``) takes each limit from the
+       model and the length: 1.65 V for ``sg13_lv_nmos`` and ``sg13_lv_pmos``,
+       3.3 V for ``sg13_hv_nmos`` from 0.6 um and ``sg13_hv_pmos`` from
+       0.5 um, each on VGS, VGD and VDS. A shorter thick-oxide device is
+       unrated and fails.
+     - ``tests/test_stress.py``: 1.66 V and 1.64 V on each thin-oxide model,
+       3.31 V and 3.29 V on each thick-oxide model, a VDS case of each class,
+       and thick-oxide devices of 0.45 um (both models) and 0.5 um (nMOS)
+       that fail as unrated. The row ``finger_stress`` runs the checker on
+       the extracted finger, and the fault ``gate_swap`` must fail that row.
+   * - R4
+     - With both stack gates at VDDIO 3.0 V and the pad held at 5.5 V
+       (ss, 125 C), the top device sees a VDS near 4.8 V, which a check of
+       VGS and VGD alone passes. A late VDD can leave the enable shifter on.
+     - medium
+     - VDS is part of the stress figure. The enable shifter comes up
+       disabled while VDD is low, the pad's stress points include VDD at 0
+       with VDDIO up, and the top device's VDS under contention is printed
+       as ``contention_vds_v`` and not bound.
+     - The VDS part by the VDS cases of ``tests/test_stress.py``. The shifter,
+       the VDD-low point and ``contention_vds_v`` are not built yet and come
+       with the pad's ``pad_dc`` bench.
+   * - R5
+     - A von_v taken at 1 uA of trigger current is not "off": the pad
+       current there is (beta + 1)^m times larger, so a sample passes with
+       twice the 10 uA leakage limit at 5.5 V.
+     - medium
+     - von_v is the pad voltage at which the pad current reaches the row's
+       ``ion`` (1 uA at -40 and 27 C, 10 uA at 125 C), so "off" and "within
+       the leakage budget" are one event.
+     - Not built yet. The ``trigger_d*_off_*`` and ``wellfed_off_*`` rows come
+       with the trigger cells and the pull-up, the yields with the Monte
+       Carlo runner of release 3.
+   * - R6
+     - Diode strings of 80 um2 units leak far above 10 uA at 125 C and
+       5.5 V, because each stage multiplies the N-well leakage by (beta + 1)
+       and beta at bcs is 2.70.
+     - high
+     - The unit starts at the smallest pnpMPA, the plan states beta at bcs,
+       every trigger bench prints the collector current, and the 8-diode hot
+       row is expected to stay on the pending list until a design meets it.
+     - Not built yet. The ``trigger_d*_leak_hot`` rows come with the trigger
+       cells.
+   * - R7
+     - No DC row runs fast devices at 125 C with VDDIO at 3.0 V. There a
+       4-diode trigger that reads 5.55 V at ss reads about 5.43 V, and its
+       hot leakage is about 4.8 times its figure at VDDIO 3.3 V.
+     - medium
+     - Every DC row sets ``at`` to every combination of -40, 27 and 125 C
+       with VDDIO 3.0 and 3.3 V, at every process corner.
+     - The locked limits file. In ``signoff run signoff/padcells.toml`` the
+       finger's rows now run at all 18 combinations (``finger_stress``) and
+       at the 12 cold and 6 hot ones (``finger_leak_cold``,
+       ``finger_leak_hot``). The other cells' rows run the same way when
+       their benches come.
+   * - R8
+     - The kit's bipolar mismatch file repeats the plain pnpMPA model, so
+       only P1 and N1 vary and every Monte Carlo yield is 0 or 1.
+     - medium
+     - The runner's log says which parameters vary and that pnpMPA has no
+       mismatch data, it prints the sigma of von_v, and at the typical corner
+       a second session adds the kit's global statistical models.
+     - Not built yet. Comes with the Monte Carlo runner of release 3.
+   * - R9
+     - The CI budget was stated for 8 cores, and on 2 cores the stages added
+       up to more than the 60 minutes CI has.
+     - high
+     - The budget is planned for 2 cores with a target of 45 minutes, and
+       every issue that adds a stage reports its measured time.
+     - The README's budget table, measured with ``bash .ci/run`` on a clean
+       clone held to two cores with ``taskset -c 0,1``.
+   * - R10
+     - At VDDIO 3.3 V the top stack gate and every other gate tied to VDDIO
+       sit exactly at the oxide rating, the kit's own pads run to 3.6 V, and
+       the rating is stated at 27 C only.
+     - medium
+     - VDDIO is rated 3.0 to 3.3 V. The datasheet states that a ring with
+       these cells cannot use the kit's 3.6 V corner and marks 3.3 V at
+       125 C as outside the specification's stated condition.
+     - The row ``finger_stress`` reaches a stress_ratio of exactly 1 at
+       VDDIO 3.3 V at every corner and temperature, from a gate at VDDIO
+       over a source or drain at 0 V, and 0.909 to 0.939 at VDDIO 3.0 V
+       (``signoff run signoff/padcells.toml``, ``spec/values.csv``). The
+       datasheet is not written yet and comes with the pad.
 
 Second review
 -------------
