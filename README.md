@@ -51,15 +51,15 @@ The machine image provides Magic, Netgen, ngspice, KLayout with its Python modul
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from `bash .ci/run` on a clean clone, held to two cores with `taskset -c 0,1` on an 8-core machine.
+CI must end within 60 minutes on a 2-core machine. The times below come from `bash .ci/run` on a clean clone, held to two cores with `taskset -c 0,1` on an 8-core machine. The sign-off time is the run's time for tests and sign-off less the time pytest reports.
 
 | Stage | Time (s) |
 |---|---|
-| apt and pip install | 10 |
-| layout build and LEF | 1 |
-| pytest (LEF writer, template measurement, stress checker, finger bench) | 30 |
-| sign-off, the fault run included | 12 |
-| whole .ci/run | 53 |
+| apt and pip install | 20 |
+| layout build and LEF | 2 |
+| pytest (LEF writer, template measurement, stress checker, finger bench) | 80 |
+| sign-off, the fault run included | 81 |
+| whole .ci/run | 183 |
 
 ## Repository
 
