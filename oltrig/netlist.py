@@ -19,7 +19,6 @@ class Subcircuit:
     name: str
     ports: tuple
     statements: tuple
-    path: Path
 
 
 # STATEMENTS
@@ -92,7 +91,7 @@ def read_subcircuit(path, cell):
     repeated = sorted({port for port in ports if ports.count(port) > 1})
     if repeated:
         raise NetlistError(f"{path}: .subckt {cell} repeats port {', '.join(repeated)}")
-    return Subcircuit(cell, tuple(ports), tuple(body), path)
+    return Subcircuit(cell, tuple(ports), tuple(body))
 
 
 # VALUES
