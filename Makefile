@@ -9,10 +9,14 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/padcells.toml
 
-CELLS := oltrig_stack_finger
+CELLS := oltrig_stack_finger oltrig_trigger_d4 oltrig_trigger_d6 oltrig_trigger_d8
 
 # LEF PIN USE AND DIRECTION
 LEF_oltrig_stack_finger := --class BLOCK --direction gate_top=INPUT --direction gate_bottom=INPUT --use iovss=GROUND
+LEF_TRIGGER := --class BLOCK --direction trig=OUTPUT --use iovdd=POWER --use iovss=GROUND
+LEF_oltrig_trigger_d4 := $(LEF_TRIGGER)
+LEF_oltrig_trigger_d6 := $(LEF_TRIGGER)
+LEF_oltrig_trigger_d8 := $(LEF_TRIGGER)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -33,7 +37,7 @@ $(VENV)/.done: requirements.txt
 # LAYOUT AND VIEWS
 views: $(GDS) $(LEF)
 
-build/gds/%.gds: layout/%.tcl layout/lib/draw.tcl
+build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	@mkdir -p build
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || { tail -20 build/$*.magic.log; exit 1; }
 	test -s $@
