@@ -1,12 +1,11 @@
 import os
-import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
 from oltrig.netlist import NetlistError, parse_value, read_subcircuit, split_parameters
+from oltrig.spice import SpiceError, run_deck
+from oltrig.spice import read_raw as read_columns
 
 
 class StressError(Exception):
@@ -205,65 +204,26 @@ def write_deck(path, header, netlist, cell, ports, point):
     path.write_text("\n".join(lines) + "\n")
 
 
-# ngspice goes on after most faults and still writes a file, so its log is
-# read for them as well as the result's plot name.
-FAILURES = re.compile(r"^\s*error|singular matrix|simulation\(s\) aborted|transient op started", re.IGNORECASE | re.MULTILINE)
-
-
 def run_point(folder, header, netlist, cell, ports, point, index):
-    if shutil.which("ngspice") is None:
-        raise StressError("ngspice is not on PATH")
     deck = folder / f"stress_{index}.sp"
     raw = deck.with_suffix(".raw")
-    log = deck.with_suffix(".out")
     raw.unlink(missing_ok=True)
     write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, point)
-    with log.open("w") as stream:
-        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if finished.returncode != 0:
-        raise StressError(f"ngspice failed at {point.name} (exit {finished.returncode}), see {log}")
-    failure = FAILURES.search(text)
-    if failure:
-        line = text[failure.start():].splitlines()[0].strip()
-        raise StressError(f"the operating point at {point.name} failed ({line}), see {log}")
+    try:
+        run_deck(deck, point.name, "the operating point")
+    except SpiceError as error:
+        raise StressError(str(error)) from None
     return read_raw(raw, "Operating Point")
 
 
 def read_raw(path, plot):
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"no ngspice result {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    header = {}
-    names = []
-    values = None
-    for number, line in enumerate(lines):
-        if line.startswith("Variables:"):
-            count = int(header.get("No. Variables", "0"))
-            for entry in lines[number + 1:number + 1 + count]:
-                fields = entry.split()
-                if len(fields) < 2:
-                    raise StressError(f"{path}: garbled variable line {entry!r}")
-                names.append(fields[1].lower())
-        elif line.startswith("Values:"):
-            values = " ".join(lines[number + 1:]).split()
-            break
-        elif ":" in line and not names:
-            key, _, value = line.partition(":")
-            header[key.strip()] = value.strip()
-
-    if header.get("Plotname") != plot:
-        raise StressError(f"{path} holds plot {header.get('Plotname')!r}, not {plot!r}")
-    if not names or values is None:
-        raise StressError(f"{path} has no variables or no values")
-    if header.get("No. Points") != "1" or len(values) != len(names) + 1:
-        raise StressError(f"{path} does not hold exactly one point of {len(names)} values")
     try:
-        numbers = [float(value) for value in values[1:]]
-    except ValueError:
-        raise StressError(f"{path} has a value that is not a number") from None
-    return {name: number for name, number in zip(names, numbers)}
+        columns = read_columns(path, plot)
+    except SpiceError as error:
+        raise StressError(str(error)) from None
+    if any(len(column) != 1 for column in columns.values()):
+        raise StressError(f"{path} does not hold exactly one point")
+    return {name: column[0] for name, column in columns.items()}
 
 
 # EVALUATION

@@ -6,7 +6,8 @@ import pytest
 
 KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-MOS_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib")
+MOS_LIBRARIES = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"))
+TRIGGER_LIBRARIES = MOS_LIBRARIES + (("cornerRES.lib", "res_typ"), ("cornerHBT.lib", "hbt_typ"))
 
 
 # KIT MODELS FOR NGSPICE
@@ -33,7 +34,7 @@ def spice_models(tmp_path, monkeypatch):
         init += [f"osdi {kit / 'osdi' / name}" for name in OSDI]
         (folder / ".spiceinit").write_text("\n".join(init) + "\n")
         header = folder / "header.spice"
-        lines = [f".lib {kit / 'models' / library} mos_tt" for library in libraries]
+        lines = [f".lib {kit / 'models' / library} {section}" for library, section in libraries]
         header.write_text("\n".join(lines + [f".temp {temp}"]) + "\n")
         monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
         return header

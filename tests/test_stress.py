@@ -128,7 +128,7 @@ def test_missing_result_fails(tmp_path):
         (
             "Title: cut\nPlotname: Operating Point\nFlags: real\nNo. Variables: 2\nNo. Points: 1\n"
             "Variables:\n\t0\tv(d)\tvoltage\n\t1\tv(g)\tvoltage\nValues:\n 0\t1.0\n",
-            "exactly one point of 2 values",
+            "exactly 1 points of 2 values",
         ),
         (
             "Title: Constant values\nPlotname: constants\nFlags: complex\nNo. Variables: 1\nNo. Points: 1\n"
@@ -146,7 +146,7 @@ def test_garbled_result_fails(tmp_path, text, message):
 
 
 def test_failed_simulation_fails(tmp_path, spice_models):
-    thin_only = spice_models(libraries=("cornerMOSlv.lib",))
+    thin_only = spice_models(libraries=(("cornerMOSlv.lib", "mos_tt"),))
     with pytest.raises(StressError, match="ngspice failed at case"):
         run(tmp_path, thin_only, CASES / "single.spice", "hv_nmos_case", Point("case", terminals()))
 
