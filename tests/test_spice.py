@@ -1,0 +1,42 @@
+import pytest
+
+from oltrig.spice import SpiceError, read_raw
+
+PLOT = "DC transfer characteristic"
+
+
+def sweep_text(points="3", values=" 0\t0.0\t-1e-9\n 1\t0.5\t-2e-9\n 2\t1.0\t-4e-9\n"):
+    return (
+        f"Title: sweep\nPlotname: {PLOT}\nFlags: real\nNo. Variables: 2\nNo. Points: {points}\n"
+        f"Variables:\n\t0\tv(anode)\tvoltage\n\t1\ti(vanode)\tcurrent\nValues:\n{values}"
+    )
+
+
+def test_sweep_columns_are_read(tmp_path):
+    raw = tmp_path / "sweep.raw"
+    raw.write_text(sweep_text())
+    columns = read_raw(raw, PLOT)
+    assert columns["v(anode)"] == [0.0, 0.5, 1.0]
+    assert columns["i(vanode)"] == [-1e-9, -2e-9, -4e-9]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (sweep_text(values=" 0\t0.0\t-1e-9\n 1\t0.5\t-2e-9\n 2\t1.0\n"), "exactly 3 points of 2 values"),
+        (sweep_text(points="two"), "does not say how many points"),
+        (sweep_text(values=" 0\t0.0\t-1e-9\n 1\t0.5\tnan?\n 2\t1.0\t-4e-9\n"), "not a number"),
+        (sweep_text().replace(PLOT, "Operating Point"), "holds plot 'Operating Point'"),
+    ],
+    ids=["cut-values", "garbled-count", "garbled-value", "other-plot"],
+)
+def test_garbled_sweep_fails(tmp_path, text, message):
+    raw = tmp_path / "sweep.raw"
+    raw.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        read_raw(raw, PLOT)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no ngspice result"):
+        read_raw(tmp_path / "absent.raw", PLOT)
