@@ -25,8 +25,10 @@ the part, and the part stands on ``signoff/pending``.
      - high
      - von_v is read from the pad current on every bench. The trigger
        current is measured only on the trigger cells, where trig is a port.
-     - Not built yet. The rows ``pad_off_cold`` and ``pad_off_hot`` come with
-       the pad, and the ``trigger_d*_off_*`` rows with the trigger cells.
+     - The benches ``trigger_d4``, ``trigger_d6`` and ``trigger_d8`` read
+       von_v from the pad current and the trigger current from trig, which
+       is a port of each trigger cell. The rows ``pad_off_cold`` and
+       ``pad_off_hot`` are not built yet and come with the pad.
    * - R2
      - A trig strap moved from the fingers' strips onto the iovss guard ring
        gives the same extracted netlist, so lvs and every bench pass while
@@ -70,9 +72,11 @@ the part, and the part stands on ``signoff/pending``.
      - von_v is the pad voltage at which the pad current reaches the row's
        ``ion`` (1 uA at -40 and 27 C, 10 uA at 125 C), so "off" and "within
        the leakage budget" are one event.
-     - Not built yet. The ``trigger_d*_off_*`` and ``wellfed_off_*`` rows come
-       with the trigger cells and the pull-up, the yields with the Monte
-       Carlo runner of release 3.
+     - The rows ``trigger_d4_off_cold``, ``trigger_d4_off_hot`` and the same
+       for 6 and 8 diodes, with ``ion`` of 1 uA and 10 uA, and the tests of
+       the crossing in ``tests/test_trigger.py``. The ``wellfed_off_*`` rows
+       come with the pull-up, the yields with the Monte Carlo runner of
+       release 3.
    * - R6
      - Diode strings of 80 um2 units leak far above 10 uA at 125 C and
        5.5 V, because each stage multiplies the N-well leakage by (beta + 1)
@@ -81,8 +85,10 @@ the part, and the part stands on ``signoff/pending``.
      - The unit starts at the smallest pnpMPA, the plan states beta at bcs,
        every trigger bench prints the collector current, and the 8-diode hot
        row is expected to stay on the pending list until a design meets it.
-     - Not built yet. The ``trigger_d*_leak_hot`` rows come with the trigger
-       cells.
+     - The rows ``trigger_d4_leak_hot``, ``trigger_d6_leak_hot`` and
+       ``trigger_d8_leak_hot``, with the collector current printed as
+       isub_na. The 8-diode row misses with 10.98 uA (ff, 125 C) and stands
+       on ``signoff/pending``.
    * - R7
      - No DC row runs fast devices at 125 C with VDDIO at 3.0 V. There a
        4-diode trigger that reads 5.55 V at ss reads about 5.43 V, and its
@@ -93,8 +99,8 @@ the part, and the part stands on ``signoff/pending``.
      - The locked limits file. In ``signoff run signoff/padcells.toml`` the
        finger's rows now run at all 18 combinations (``finger_stress``) and
        at the 12 cold and 6 hot ones (``finger_leak_cold``,
-       ``finger_leak_hot``). The other cells' rows run the same way when
-       their benches come.
+       ``finger_leak_hot``), and the trigger rows in the same way. The other
+       cells' rows run the same way when their benches come.
    * - R8
      - The kit's bipolar mismatch file repeats the plain pnpMPA model, so
        only P1 and N1 vary and every Monte Carlo yield is 0 or 1.
@@ -124,6 +130,33 @@ the part, and the part stands on ``signoff/pending``.
        over a source or drain at 0 V, and 0.909 to 0.939 at VDDIO 3.0 V
        (``signoff run signoff/padcells.toml``, ``spec/values.csv``). The
        datasheet is not written yet and comes with the pad.
+
+After the first review
+----------------------
+
+The findings made after the first review are added here with the parts
+that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 29 7 29 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - P1's series device shares no voltage without a gate bias of its own.
+       With its gate at iovss a pMOS takes only a few tenths of a volt, and
+       an nMOS with its gate at iovdd takes nothing.
+     - medium
+     - The series device is a pMOS whose gate sits at VDDIO / 2 from a
+       divider of two diode-connected pMOS on iovdd, in every trigger cell.
+     - The bench ``trigger_d4`` (and ``trigger_d6``, ``trigger_d8``) with
+       the rows ``trigger_d4_stress``, ``trigger_d6_stress`` and
+       ``trigger_d8_stress``. The alternatives were run once with
+       ``python3 -m study.series_device`` and are tabled in the datasheet.
 
 Second review
 -------------
@@ -163,9 +196,11 @@ pending list.
        10/0.5 um, pad at 5.5 V and trig at 0 V. P1's VDS is 3.19 to 3.52 V,
        above 3.3 V at VDDIO 3.3 V at every corner and at ss with VDDIO 3.0 V
        at 125 C.
-     - A series device between P1 and trig. Rows ``trigger_d4_stress``,
-       ``trigger_d6_stress``, ``trigger_d8_stress`` and ``wellfed_stress``.
-       Open with the trigger cells.
+     - A series pMOS between P1 and trig with its gate at VDDIO / 2 (R15).
+       Bench ``trigger_d4`` and the others, rows ``trigger_d4_stress``,
+       ``trigger_d6_stress`` and ``trigger_d8_stress``, which pass. The
+       bench prints P1's and the series device's largest voltage at 5.5 V as
+       p1_tol_v and series_tol_v. ``wellfed_stress`` comes with the pull-up.
    * - S3
      - VDD collapses while c2p_en is high and VDDIO stays up. Both inputs of
        a cross-coupled level shifter go low and the latch keeps the enabled

@@ -1,0 +1,167 @@
+# oltrig pad cells: datasheet
+
+## Trigger circuits
+
+The trigger circuit feeds the P+ trigger strips of the stack fingers. A string of m pnpMPA units runs from the pad to P1. Each unit's N-well base feeds the next unit's emitter, and every collector is the substrate. P1 turns on when the pad rises above VDDIO by its own |VSG| plus the string drop, and the current then flows through the series device into trig. N1 holds trig at iovss in normal operation. With VDDIO at 0 V, as in an ESD event on an unpowered chip, the gates of P1, N1 and the series device are at 0 V, so P1 conducts once the pad exceeds the string drop and two thresholds.
+
+| Cell | Diodes | Size (um) |
+|---|---|---|
+| oltrig_trigger_d4 | 4 | 23.99 x 24.08 |
+| oltrig_trigger_d6 | 6 | 30.84 x 24.08 |
+| oltrig_trigger_d8 | 8 | 40.88 x 24.08 |
+
+| Port | Direction | Function |
+|---|---|---|
+| anode | inout | the pad |
+| trig | output | trigger current to the fingers' strips |
+| iovdd | power | VDDIO |
+| iovss | ground | IOVSS and the substrate |
+
+Every cell has the same devices apart from the string length.
+
+| Device | Model | Size (um) | Connection |
+|---|---|---|---|
+| string unit | pnpMPA | emitter 2.0 x 0.7 | emitter on the previous base, collector on the substrate |
+| P1 | sg13_hv_pmos | 10 / 0.5 | cathode to p1_drain, gate on gate, own N-well on its source |
+| series device | sg13_hv_pmos | 10 / 0.5 | p1_drain to trig, gate on half, own N-well on its source |
+| N1 | sg13_hv_nmos | 2 / 0.6 | trig to iovss, gate on gate |
+| gate resistor | rppd | 0.5 x 20 | iovdd to gate |
+| divider | two sg13_hv_pmos, diode-connected | 0.5 / 12 each | iovdd to half to iovss, each in its own N-well on its source |
+
+The paper's gate resistor is an N+ diffusion. We use rppd because it is a modelled resistor of the kit.
+
+### Series device
+
+P1 alone would take the pad voltage less the string drop between its source and drain, which exceeds the 3.3 V rating at the tolerance level with four diodes. The series pMOS shares that voltage because its gate sits at VDDIO / 2 from the divider. Both divider devices have the same size and each has its well on its own source, so the midpoint follows VDDIO / 2 at every corner. We sized the divider devices (0.5 / 12 um) for less than 1 uA from iovdd. The sign-off run below measured 0.34 to 0.84 uA (ss at 125 C and VDDIO 3.0 V, ff at -40 C and VDDIO 3.3 V).
+
+We compared the alternatives once on the reference netlists of the stated design (`python3 -m study.series_device`, ngspice on the kit's models at tt, ss and ff, -40, 27 and 125 C, VDDIO 3.0 and 3.3 V, pad at 5.5 V and trig at 0 V). A pMOS with its gate at iovss takes almost nothing, and an nMOS with its gate at iovdd is fully on, so only the divider keeps P1 clear of its rating.
+
+| Cell | Series device | P1 VDS (V) | Series device VDS (V) |
+|---|---|---|---|
+| oltrig_trigger_d4 | pMOS, gate at the divider (built) | 1.32 to 1.65 | 1.45 to 1.88 |
+| oltrig_trigger_d4 | pMOS, gate at iovss | 2.65 to 3.29 | 0.13 to 0.32 |
+| oltrig_trigger_d4 | nMOS, gate at iovdd | 2.87 to 3.52 | 0.00 to 0.00 |
+| oltrig_trigger_d6 | pMOS, gate at the divider (built) | 0.29 to 1.55 | 0.84 to 1.48 |
+| oltrig_trigger_d6 | pMOS, gate at iovss | 1.36 to 2.94 | 0.00 to 0.22 |
+| oltrig_trigger_d6 | nMOS, gate at iovdd | 1.56 to 2.97 | 0.00 to 0.00 |
+| oltrig_trigger_d8 | pMOS, gate at the divider (built) | 0.00 to 0.94 | 0.23 to 1.14 |
+| oltrig_trigger_d8 | pMOS, gate at iovss | 0.20 to 1.85 | 0.00 to 0.17 |
+| oltrig_trigger_d8 | nMOS, gate at iovdd | 0.34 to 1.87 | 0.00 to 0.00 |
+
+### String unit
+
+The unit is the smallest pnpMPA that the kit's generator draws, an emitter of 2.0 x 0.7 um in a base well of 3.64 x 2.34 um. At 125 C each well leaks to the substrate, and each stage multiplies that leakage by (beta + 1) on its way to the pad, so the hot leakage rows bind the unit size. A larger unit would carry more trigger current in an ESD event before high injection, and iesd_ma states the current at this size. We kept the smallest unit.
+
+Note that the extracted netlist gives each unit only its emitter area and perimeter. The kit model then takes its default collector area of 13.33 um2 for the base-to-substrate junction, which is larger than our well, so the simulated hot leakage is likely to read high.
+
+### Figures
+
+The trigger benches (benches/trigger.py) run on the netlist that `signoff extract` writes. Each sweeps the pad from 0 to 12 V in 1200 steps with trig held at 0 V.
+
+| Figure | Definition |
+|---|---|
+| von_v | pad voltage where the pad current reaches ion (1 uA at -40 and 27 C, 10 uA at 125 C), VDDIO at the row's value |
+| von_design_v | the same from a reference netlist built from the stated design (benches/trigger.toml) |
+| von_error_v | von_v less von_design_v |
+| leak_na | pad current at 5.5 V |
+| isub_na | the part of leak_na that leaves by the substrate, that is leak_na less itrig_tol_na |
+| itrig_tol_na | trigger current at 5.5 V |
+| itrig_6v_ua to itrig_10v_ua | trigger current at a pad of 6 to 10 V |
+| vesd_v | pad voltage where the pad current reaches ion with VDDIO at 0 V |
+| iesd_ma | trigger current at a pad of 8 V with VDDIO at 0 V |
+| stress_ratio | largest device voltage over its rating at a pad of 0 V, VDDIO and 5.5 V |
+| p1_tol_v, series_tol_v | largest of VGS, VGD and VDS of P1 and of the series device at 5.5 V |
+| iovdd_ua | iovdd current with the pad at 0 V, the divider's current |
+
+vesd_v and iesd_ma are printed and not bound, because the compact models show no snapback.
+
+### Results
+
+Every figure below comes from `signoff run signoff/padcells.toml` on this tree, with the runs in build/signoff/padcells/spec, at the three corners and every combination of -40, 27 and 125 C with VDDIO 3.0 and 3.3 V.
+
+- The 4- and 6-diode cells meet every row. The 8-diode cell misses its two hot rows at ff and 125 C: its pad current reaches 10 uA at 4.69 V, and it leaks 10.98 uA at 5.5 V, almost all of it into the substrate. Both rows stand on signoff/pending.
+- The pad uses 6 diodes. At 125 C the 4-diode cell turns on at 5.62 V (ff, VDDIO 3.0 V), only 0.12 V above the tolerance level, and the 8-diode cell fails as above. The 6-diode cell turns on at 6.38 V or more at 125 C and leaks at most 880 nA there.
+- At 5.5 V the largest voltage across P1 is 1.82 V with 4 diodes, 2.46 V with 6 and 3.07 V with 8, and across the series device 1.88 V. The 8-diode figure is P1's VGS, because its source sits near 0 V while its gate is at VDDIO.
+- stress_ratio is exactly 1.000 at VDDIO 3.3 V in every cell, from the gates of P1 and N1 at VDDIO over a pad at 0 V. The rating is stated at 27 C, so 3.3 V at 125 C lies outside the specification's stated condition.
+- von_error_v is at most 0.054 V (8 diodes, ff, 125 C) and under 6 mV in the other cells. The extracted netlist adds capacitance only, so its DC turn-on follows the stated design. The fault diode_short, which shorts one diode of the 6-diode cell in layout and schematic alike, moves it by -0.59 to -0.80 V and fails trigger_d6_turnon.
+- With VDDIO at 0 V the trigger current at 8 V is 0.45 mA with 4 diodes, 65 uA with 6 and 3.0 uA with 8 (tt, 27 C). Over the corners the 6-diode cell gives 22 to 102 uA. Whether that is enough to trigger the fingers' lateral npn cannot be shown with the kit's compact models.
+
+The plot shows the trigger current of the three extracted cells against the pad voltage at tt and 27 C, with VDDIO at 3.3 V and at 0 V, from the same run (`python3 -m study.trigger_datasheet`).
+
+![Trigger current against pad voltage](trigger_current.png)
+
+The tables give each cell at every corner and combination. The rows at -40 and 27 C use ion = 1 uA and those at 125 C use 10 uA.
+
+<!-- BEGIN TRIGGER TABLES -->
+Written by `python3 -m study.trigger_datasheet` from the runs in `build/signoff/padcells/spec`.
+
+**oltrig_trigger_d4**
+
+| Corner | Temp (C) | VDDIO (V) | von (V) | leak (nA) | isub (nA) | vesd (V) | iesd (mA) | stress_ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 3.0 | 6.95 | 0.104 | 0.104 | 3.98 | 0.545 | 0.909 |
+| tt | -40 | 3.3 | 7.25 | 0.104 | 0.104 | 3.98 | 0.545 | 1.000 |
+| tt | 27 | 3.0 | 6.34 | 3.14 | 3.00 | 3.37 | 0.449 | 0.909 |
+| tt | 27 | 3.3 | 6.64 | 0.518 | 0.506 | 3.37 | 0.449 | 1.000 |
+| tt | 125 | 3.0 | 5.75 | 2777 | 2753 | 2.80 | 0.324 | 0.909 |
+| tt | 125 | 3.3 | 6.05 | 607 | 602 | 2.80 | 0.324 | 1.000 |
+| ss | -40 | 3.0 | 7.03 | 0.0800 | 0.0800 | 4.06 | 0.536 | 0.909 |
+| ss | -40 | 3.3 | 7.33 | 0.0800 | 0.0800 | 4.06 | 0.536 | 1.000 |
+| ss | 27 | 3.0 | 6.44 | 1.59 | 1.47 | 3.47 | 0.457 | 0.909 |
+| ss | 27 | 3.3 | 6.74 | 0.288 | 0.280 | 3.47 | 0.457 | 1.000 |
+| ss | 125 | 3.0 | 5.90 | 1344 | 1319 | 2.94 | 0.350 | 0.909 |
+| ss | 125 | 3.3 | 6.19 | 293 | 288 | 2.94 | 0.350 | 1.000 |
+| ff | -40 | 3.0 | 6.87 | 0.133 | 0.133 | 3.90 | 0.554 | 0.909 |
+| ff | -40 | 3.3 | 7.17 | 0.133 | 0.133 | 3.90 | 0.554 | 1.000 |
+| ff | 27 | 3.0 | 6.24 | 6.13 | 5.96 | 3.27 | 0.442 | 0.909 |
+| ff | 27 | 3.3 | 6.54 | 0.937 | 0.921 | 3.27 | 0.442 | 1.000 |
+| ff | 125 | 3.0 | 5.62 | 5441 | 5415 | 2.67 | 0.303 | 0.909 |
+| ff | 125 | 3.3 | 5.92 | 1191 | 1185 | 2.67 | 0.303 | 1.000 |
+
+**oltrig_trigger_d6**
+
+| Corner | Temp (C) | VDDIO (V) | von (V) | leak (nA) | isub (nA) | vesd (V) | iesd (mA) | stress_ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 3.0 | 8.53 | 0.201 | 0.201 | 5.56 | 0.0913 | 0.909 |
+| tt | -40 | 3.3 | 8.83 | 0.201 | 0.201 | 5.56 | 0.0913 | 1.000 |
+| tt | 27 | 3.0 | 7.59 | 0.961 | 0.961 | 4.62 | 0.0649 | 0.909 |
+| tt | 27 | 3.3 | 7.88 | 0.961 | 0.961 | 4.62 | 0.0649 | 1.000 |
+| tt | 125 | 3.0 | 6.58 | 341 | 341 | 3.64 | 0.0311 | 0.909 |
+| tt | 125 | 3.3 | 6.88 | 324 | 324 | 3.64 | 0.0311 | 1.000 |
+| ss | -40 | 3.0 | 8.64 | 0.139 | 0.139 | 5.66 | 0.102 | 0.909 |
+| ss | -40 | 3.3 | 8.93 | 0.139 | 0.139 | 5.66 | 0.102 | 1.000 |
+| ss | 27 | 3.0 | 7.73 | 0.509 | 0.509 | 4.77 | 0.0814 | 0.909 |
+| ss | 27 | 3.3 | 8.03 | 0.509 | 0.509 | 4.77 | 0.0814 | 1.000 |
+| ss | 125 | 3.0 | 6.80 | 121 | 121 | 3.86 | 0.0465 | 0.909 |
+| ss | 125 | 3.3 | 7.10 | 105 | 105 | 3.86 | 0.0465 | 1.000 |
+| ff | -40 | 3.0 | 8.43 | 0.287 | 0.287 | 5.46 | 0.0831 | 0.909 |
+| ff | -40 | 3.3 | 8.73 | 0.287 | 0.287 | 5.46 | 0.0831 | 1.000 |
+| ff | 27 | 3.0 | 7.45 | 1.73 | 1.73 | 4.49 | 0.0530 | 0.909 |
+| ff | 27 | 3.3 | 7.75 | 1.73 | 1.73 | 4.49 | 0.0530 | 1.000 |
+| ff | 125 | 3.0 | 6.38 | 880 | 880 | 3.44 | 0.0218 | 0.909 |
+| ff | 125 | 3.3 | 6.67 | 861 | 861 | 3.44 | 0.0218 | 1.000 |
+
+**oltrig_trigger_d8**
+
+| Corner | Temp (C) | VDDIO (V) | von (V) | leak (nA) | isub (nA) | vesd (V) | iesd (mA) | stress_ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 3.0 | 10.07 | 0.274 | 0.274 | 7.10 | 0.00153 | 0.909 |
+| tt | -40 | 3.3 | 10.37 | 0.274 | 0.274 | 7.10 | 0.00153 | 1.000 |
+| tt | 27 | 3.0 | 8.75 | 2.65 | 2.65 | 5.80 | 0.00300 | 0.909 |
+| tt | 27 | 3.3 | 9.05 | 2.65 | 2.65 | 5.80 | 0.00300 | 1.000 |
+| tt | 125 | 3.0 | 7.21 | 3110 | 3110 | 4.30 | 0.00136 | 0.909 |
+| tt | 125 | 3.3 | 7.51 | 3111 | 3111 | 4.30 | 0.00136 | 1.000 |
+| ss | -40 | 3.0 | 10.21 | 0.179 | 0.179 | 7.24 | 0.00173 | 0.909 |
+| ss | -40 | 3.3 | 10.50 | 0.179 | 0.179 | 7.24 | 0.00173 | 1.000 |
+| ss | 27 | 3.0 | 8.95 | 1.15 | 1.15 | 6.00 | 0.00475 | 0.909 |
+| ss | 27 | 3.3 | 9.25 | 1.15 | 1.15 | 6.00 | 0.00475 | 1.000 |
+| ss | 125 | 3.0 | 7.56 | 712 | 712 | 4.63 | 0.00296 | 0.909 |
+| ss | 125 | 3.3 | 7.86 | 712 | 712 | 4.63 | 0.00296 | 1.000 |
+| ff | -40 | 3.0 | 9.94 | 0.414 | 0.414 | 6.98 | 0.00139 | 0.909 |
+| ff | -40 | 3.3 | 10.24 | 0.414 | 0.414 | 6.98 | 0.00139 | 1.000 |
+| ff | 27 | 3.0 | 8.56 | 5.68 | 5.68 | 5.61 | 0.00199 | 0.909 |
+| ff | 27 | 3.3 | 8.86 | 5.69 | 5.69 | 5.61 | 0.00199 | 1.000 |
+| ff | 125 | 3.0 | 4.70 | 10955 | 10955 | 4.04 | 0.000698 | 0.909 |
+| ff | 125 | 3.3 | 4.69 | 10979 | 10979 | 4.04 | 0.000698 | 1.000 |
+
+<!-- END TRIGGER TABLES -->
