@@ -1,8 +1,6 @@
-import os
 import sys
-from pathlib import Path
 
-from oltrig.stress import Point, StressError, check, environment_value
+from oltrig.stress import Point, StressError, check, environment_files, environment_value
 
 CELL = "oltrig_stack_finger"
 SINK_PAD_VOLTS = 0.4
@@ -29,14 +27,7 @@ def measure(netlist, header, folder, vddio, vtol):
 
 def main():
     try:
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        header = os.environ["SIGNOFF_HEADER"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"finger_dc: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-
-    try:
+        netlist, header, folder = environment_files()
         vddio = environment_value("SIGNOFF_VDDIO")
         vtol = environment_value("SIGNOFF_VTOL")
         result, figures = measure(netlist, header, folder / "finger_dc", vddio, vtol)

@@ -1,10 +1,9 @@
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from oltrig.spice import SpiceError, read_raw, run_deck
-from oltrig.stress import Point, StressError, check, environment_value
+from oltrig.stress import Point, StressError, check, environment_files, environment_value
 from oltrig.turnon import TurnOnError, crossing, read_design, reference_netlist, value_at
 
 DESIGNS = Path(__file__).with_name("trigger.toml")
@@ -124,14 +123,7 @@ def main(argv):
         return 2
     cell = argv[0]
     try:
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        header = os.environ["SIGNOFF_HEADER"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"trigger: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-
-    try:
+        netlist, header, folder = environment_files()
         vddio = environment_value("SIGNOFF_VDDIO")
         vtol = environment_value("SIGNOFF_VTOL")
         ion = environment_value("SIGNOFF_ION")

@@ -281,3 +281,10 @@ def environment_value(name):
         return float(value)
     except ValueError:
         raise StressError(f"{name} is {value!r}, not a number") from None
+
+
+def environment_files():
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise StressError(f"{name} is not set")
+    return os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], Path(os.environ["SIGNOFF_DIR"])

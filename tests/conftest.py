@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -65,5 +66,34 @@ def plain_ngspice(tmp_path):
         printed = [line for line in output.stdout.splitlines() if line.strip().startswith(expression)]
         assert len(printed) == 1, output.stdout
         return float(printed[0].split("=")[1])
+
+    return run
+
+
+# BENCH COMMANDS
+# A bench run as signoff runs it, with the environment changed as asked
+# (None removes a variable).
+
+@pytest.fixture
+def run_bench(tmp_path):
+    def run(module, netlist, arguments=(), **changes):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        environment.update({
+            "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_VDDIO": "3.3",
+            "SIGNOFF_VTOL": "5.5",
+            "SIGNOFF_ION": "1e-06",
+        })
+        for key, value in changes.items():
+            if value is None:
+                environment.pop(key)
+            else:
+                environment[key] = value
+        root = Path(__file__).resolve().parents[1]
+        return subprocess.run(
+            [sys.executable, "-m", module, *arguments], cwd=root, env=environment, capture_output=True, text=True
+        )
 
     return run

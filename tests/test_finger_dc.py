@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -34,25 +31,6 @@ def test_figures_against_plain_deck(tmp_path, spice_models, plain_ngspice, temp)
 
 # BAD ENVIRONMENT
 
-def run_bench(tmp_path, **changes):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update({
-        "SIGNOFF_NETLIST": str(SCHEMATIC),
-        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-        "SIGNOFF_DIR": str(tmp_path),
-        "SIGNOFF_VDDIO": "3.3",
-        "SIGNOFF_VTOL": "5.5",
-    })
-    for key, value in changes.items():
-        if value is None:
-            environment.pop(key)
-        else:
-            environment[key] = value
-    return subprocess.run(
-        [sys.executable, "-m", "benches.finger_dc"], cwd=ROOT, env=environment, capture_output=True, text=True
-    )
-
-
 @pytest.mark.parametrize(
     "changes, header, message",
     [
@@ -64,10 +42,10 @@ def run_bench(tmp_path, **changes):
     ],
     ids=["no-netlist", "no-tolerance", "garbled-vddio", "no-header", "missing-netlist"],
 )
-def test_bad_environment_fails(tmp_path, changes, header, message):
+def test_bad_environment_fails(tmp_path, run_bench, changes, header, message):
     if header:
         (tmp_path / "header.spice").write_text("* models\n")
-    result = run_bench(tmp_path, **changes)
+    result = run_bench("benches.finger_dc", SCHEMATIC, **changes)
     assert result.returncode != 0
     assert message in result.stderr
     assert "Traceback" not in result.stderr

@@ -1,7 +1,4 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -217,26 +214,6 @@ def test_figures_against_plain_deck(tmp_path, spice_models, plain_ngspice):
 
 # BAD ENVIRONMENT
 
-def run_bench(tmp_path, arguments=(CELL,), **changes):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update({
-        "SIGNOFF_NETLIST": str(SCHEMATIC),
-        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-        "SIGNOFF_DIR": str(tmp_path),
-        "SIGNOFF_VDDIO": "3.3",
-        "SIGNOFF_VTOL": "5.5",
-        "SIGNOFF_ION": "1e-06",
-    })
-    for key, value in changes.items():
-        if value is None:
-            environment.pop(key)
-        else:
-            environment[key] = value
-    return subprocess.run(
-        [sys.executable, "-m", "benches.trigger", *arguments], cwd=ROOT, env=environment, capture_output=True, text=True
-    )
-
-
 @pytest.mark.parametrize(
     "arguments, changes, message",
     [
@@ -248,9 +225,9 @@ def run_bench(tmp_path, arguments=(CELL,), **changes):
     ],
     ids=["no-ion", "garbled-ion", "no-folder", "unknown-cell", "no-cell"],
 )
-def test_bad_environment_fails(tmp_path, arguments, changes, message):
+def test_bad_environment_fails(tmp_path, run_bench, arguments, changes, message):
     (tmp_path / "header.spice").write_text("* models\n")
-    result = run_bench(tmp_path, arguments, **changes)
+    result = run_bench("benches.trigger", SCHEMATIC, arguments, **changes)
     assert result.returncode != 0
     assert message in result.stderr
     assert "Traceback" not in result.stderr

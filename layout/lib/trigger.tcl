@@ -129,3 +129,21 @@ proc trigger_circuit {diodes} {
                 cathode $cathode p1_drain $p1_drain half $half gate $gate \
                 string $string width $width height $height]
 }
+
+# LABELS AND OUTPUT
+# The inner nets are plain labels, so the extracted netlist keeps their names
+# for the benches without making them pins.
+
+proc finish_trigger_cell {cell drawn build} {
+    foreach net {cathode p1_drain half gate} layer {metal2 metal1 metal1 metal1} {
+        net_label $net $layer {*}[dict get $drawn $net]
+    }
+
+    port_label anode metal2 1 {*}[dict get $drawn anode]
+    port_label trig metal2 2 {*}[dict get $drawn trig]
+    port_label iovdd metal1 3 {*}[dict get $drawn iovdd]
+    port_label iovss metal1 4 {*}[dict get $drawn iovss]
+
+    set_boundary 0 0 [dict get $drawn width] [dict get $drawn height]
+    write_cell $cell $build
+}

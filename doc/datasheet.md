@@ -165,3 +165,7 @@ Written by `python3 -m study.trigger_datasheet` from the runs in `build/signoff/
 | ff | 125 | 3.3 | 4.69 | 10979 | 10979 | 4.04 | 0.000698 | 1.000 |
 
 <!-- END TRIGGER TABLES -->
+
+### Current density
+
+In operation the largest DC current of a trigger cell is its pad current at 5.5 V, at most 5.44 uA (4 diodes, ff, 125 C, VDDIO 3.0 V). It enters through 8 Via1 cuts at the anode, and the narrowest metal of the anode-to-trig path is 0.5 um of Metal1. That is 0.68 uA per cut and 0.011 mA/um, against the DC limits of the kit's technology LEF of 0.4 mA per Via1 cut and 1 mA/um on Metal1. The trigger current of an ESD event is a pulse and is not judged against these DC limits. For scale, the 6-diode cell carries at most 102 uA at 8 V with VDDIO at 0 V, which is 15 uA per cut at the 7 Via1 cuts of trig and 0.20 mA/um of Metal1.
