@@ -1,18 +1,16 @@
-import os
 import sys
 from pathlib import Path
 
 from oltrig.stress import Point, StressError, check
 from oltrig.turnon import TurnOnError, read_design, reference_netlist
+from study.kit import CORNERS, prepare, write_header
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGNS = ROOT / "benches" / "trigger.toml"
 CELLS = ("oltrig_trigger_d4", "oltrig_trigger_d6", "oltrig_trigger_d8")
-CORNERS = {"tt": ("mos_tt", "res_typ", "hbt_typ"), "ss": ("mos_ss", "res_wcs", "hbt_wcs"), "ff": ("mos_ff", "res_bcs", "hbt_bcs")}
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (3.0, 3.3)
 TOLERANCE = 5.5
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # SERIES DEVICE VARIANTS
 # The stated design biases the series pMOS from the divider. The two others
@@ -34,25 +32,9 @@ def variant_netlist(design, name, line):
     return "\n".join(lines) + "\n"
 
 
-def write_header(folder, corner, temp):
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    mos, res, hbt = CORNERS[corner]
-    header = folder / f"header_{corner}_{temp}.spice"
-    header.write_text(
-        f".lib {models / 'cornerMOShv.lib'} {mos}\n.lib {models / 'cornerRES.lib'} {res}\n"
-        f".lib {models / 'cornerHBT.lib'} {hbt}\n.temp {temp}\n"
-    )
-    return header
-
-
 def main():
     folder = ROOT / "build" / "study" / "series_device"
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {kit / name}\n" for name in OSDI)
-    )
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    prepare(folder)
 
     print("| Cell | Series device | P1 VDS (V) | Series device VDS (V) |")
     print("|---|---|---|---|")

@@ -50,9 +50,15 @@ We compared the alternatives once on the reference netlists of the stated design
 
 ### String unit
 
-The unit is the smallest pnpMPA that the kit's generator draws, an emitter of 2.0 x 0.7 um in a base well of 3.64 x 2.34 um. At 125 C each well leaks to the substrate, and each stage multiplies that leakage by (beta + 1) on its way to the pad, so the hot leakage rows bind the unit size. A larger unit would carry more trigger current in an ESD event before high injection, and iesd_ma states the current at this size. We kept the smallest unit.
+The unit is the smallest pnpMPA that the kit's generator draws, an emitter of 2.0 x 0.7 um in a base well of 3.64 x 2.34 um. At 125 C each well leaks to the substrate, and each stage multiplies that leakage by (beta + 1) on its way to the pad. In the kit's model this leakage grows with the emitter area, as does the current at which the unit goes into high injection. A larger unit therefore gives more trigger current in an ESD event and more hot leakage.
 
-Note that the extracted netlist gives each unit only its emitter area and perimeter. The kit model then takes its default collector area of 13.33 um2 for the base-to-substrate junction, which is larger than our well, so the simulated hot leakage is likely to read high.
+We ran the 6-diode cell's stated design with wider emitters once (`python3 -m study.unit_size`, reference netlists on the kit's models). Each doubling of the emitter gives about 1.6 times the trigger current and 3.4 to 3.8 times the hot leakage, and an 8 um emitter misses the 10 uA limit. The hot leakage row is the binding one, so we kept the smallest unit.
+
+| Emitter (um) | leak at 5.5 V, ff, 125 C, VDDIO 3.0 V (nA) | von at 10 uA, same (V) | iesd at 8 V, tt, 27 C (mA) |
+|---|---|---|---|
+| 2 x 0.7 | 886 | 6.38 | 0.065 |
+| 4 x 0.7 | 2999 | 6.21 | 0.108 |
+| 8 x 0.7 | 11462 | 3.11 | 0.170 |
 
 ### Figures
 
