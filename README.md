@@ -60,11 +60,13 @@ CI must end within 60 minutes on a 2-core machine. The times below come from `ba
 
 | Stage | Time (s) |
 |---|---|
-| apt and pip install | 20 |
-| layout build and LEF | 2 |
-| pytest (LEF writer, template measurement, stress checker, finger bench) | 80 |
-| sign-off, the fault run included | 81 |
-| whole .ci/run | 183 |
+| apt and pip install | 32 |
+| layout build and LEF | 5 |
+| pytest (LEF writer, template measurement, stress checker, benches, turn-on reading) | 95 |
+| sign-off, the fault runs included | 272 |
+| whole .ci/run | 404 |
+
+In the sign-off the DC benches of the finger and the three trigger cells take 219 s (36 runs for each trigger cell), the three fault runs 51 s and drc 31 s.
 
 ## Repository
 
@@ -77,6 +79,6 @@ CI must end within 60 minutes on a 2-core machine. The times below come from `ba
 | oltrig/ | Python package: the SPICE netlist and raw-file readers, the stress checker, the turn-on reading and reference builder, and the LEF writer |
 | benches/ | signoff command benches, and the trigger cells' stated designs |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
-| study/ | short studies (the second review's cases, the series-device alternatives) and the generator of the datasheet's trigger tables and plot |
+| study/ | short studies (the second review's cases, the series-device alternatives, the diode unit size) and the generator of the datasheet's trigger tables and plot |
 | tests/ | pytest, with tests/cases (inputs we write), tests/fixtures (files from elsewhere) and tests/faults (planted faults) |
 | doc/ | datasheet, template note and review table |
