@@ -32,7 +32,7 @@ The paper's gate resistor is an N+ diffusion. We use rppd because it is a modell
 
 ### Series device
 
-P1 alone would take the pad voltage less the string drop between its source and drain, which exceeds the 3.3 V rating at the tolerance level with four diodes. The series pMOS shares that voltage because its gate sits at VDDIO / 2 from the divider. Both divider devices have the same size and each has its well on its own source, so the midpoint follows VDDIO / 2 at every corner. We sized the divider devices (0.5 / 12 um) for less than 1 uA from iovdd. The sign-off run below measured 0.34 to 0.84 uA (ss at 125 C and VDDIO 3.0 V, ff at -40 C and VDDIO 3.3 V).
+P1 alone would take the pad voltage less the string drop between its source and drain, which exceeds the 3.3 V rating at the tolerance level with four diodes. The series pMOS shares that voltage because its gate sits at VDDIO / 2 from the divider. Both divider devices have the same size and each has its well on its own source, so the midpoint follows VDDIO / 2 at every corner. We sized the divider devices (0.5 / 12 um) for less than 1 uA from iovdd. The sign-off run of the results below measured 0.34 to 0.84 uA (ss at 125 C and VDDIO 3.0 V, ff at -40 C and VDDIO 3.3 V).
 
 We compared the alternatives once on the reference netlists of the stated design (`python3 -m study.series_device`, ngspice on the kit's models at tt, ss and ff, -40, 27 and 125 C, VDDIO 3.0 and 3.3 V, pad at 5.5 V and trig at 0 V). A pMOS with its gate at iovss takes almost nothing, and an nMOS with its gate at iovdd is fully on, so only the divider keeps P1 clear of its rating.
 
@@ -83,13 +83,13 @@ vesd_v and iesd_ma are printed and not bound, because the compact models show no
 
 ### Results
 
-Every figure below comes from `signoff run signoff/padcells.toml` on this tree, with the runs in build/signoff/padcells/spec, at the three corners and every combination of -40, 27 and 125 C with VDDIO 3.0 and 3.3 V.
+Every figure below comes from `signoff run signoff/padcells.toml` on the tree of this change, with the runs in build/signoff/padcells/spec, at the three corners and every combination of -40, 27 and 125 C with VDDIO 3.0 and 3.3 V.
 
 - The 4- and 6-diode cells meet every row. The 8-diode cell misses its two hot rows at ff and 125 C: its pad current reaches 10 uA at 4.69 V, and it leaks 10.98 uA at 5.5 V, almost all of it into the substrate. Both rows stand on signoff/pending.
 - The pad uses 6 diodes. At 125 C the 4-diode cell turns on at 5.62 V (ff, VDDIO 3.0 V), only 0.12 V above the tolerance level, and the 8-diode cell fails as above. The 6-diode cell turns on at 6.38 V or more at 125 C and leaks at most 880 nA there.
 - At 5.5 V the largest voltage across P1 is 1.82 V with 4 diodes, 2.46 V with 6 and 3.07 V with 8, and across the series device 1.88 V. The 8-diode figure is P1's VGS, because its source sits near 0 V while its gate is at VDDIO.
 - stress_ratio is exactly 1.000 at VDDIO 3.3 V in every cell, from the gates of P1 and N1 at VDDIO over a pad at 0 V. The rating is stated at 27 C, so 3.3 V at 125 C lies outside the specification's stated condition.
-- von_error_v is at most 0.054 V (8 diodes, ff, 125 C) and under 6 mV in the other cells. The extracted netlist adds capacitance only, so its DC turn-on follows the stated design. The fault diode_short, which shorts one diode of the 6-diode cell in layout and schematic alike, moves it by -0.59 to -0.80 V and fails trigger_d6_turnon.
+- von_error_v is at most 0.054 V (8 diodes, ff, 125 C) and under 6 mV in the other cells. The extracted netlist differs from the stated design only by its wiring capacitance and the drawn junction areas of its transistors, so its DC turn-on follows the stated design closely. The fault diode_short, which shorts one diode of the 6-diode cell in layout and schematic alike, moves it by -0.59 to -0.80 V and fails trigger_d6_turnon.
 - With VDDIO at 0 V the trigger current at 8 V is 0.45 mA with 4 diodes, 65 uA with 6 and 3.0 uA with 8 (tt, 27 C). Over the corners the 6-diode cell gives 22 to 102 uA. Whether that is enough to trigger the fingers' lateral npn cannot be shown with the kit's compact models.
 
 The plot shows the trigger current of the three extracted cells against the pad voltage at tt and 27 C, with VDDIO at 3.3 V and at 0 V, from the same run (`python3 -m study.trigger_datasheet`).
