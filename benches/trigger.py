@@ -49,7 +49,14 @@ def sweep(folder, name, header, netlist, cell, iovdd):
         ".end",
     ]) + "\n")
     run_deck(deck, name, "the pad sweep")
+    return read_sweep(raw)
+
+
+def read_sweep(raw):
     columns = read_raw(raw, "DC transfer characteristic")
+    missing = [name for name in ("v(anode)", "i(vanode)", "i(vtrig)") if name not in columns]
+    if missing:
+        raise SpiceError(f"{raw} lacks {', '.join(missing)}")
     if len(columns["v(anode)"]) != SWEEP_STEPS + 1:
         raise SpiceError(f"{raw} holds {len(columns['v(anode)'])} points, not {SWEEP_STEPS + 1}")
     return Sweep(columns["v(anode)"], [-current for current in columns["i(vanode)"]], columns["i(vtrig)"])

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from benches.trigger import DESIGNS, largest, measure
+from benches.trigger import DESIGNS, SWEEP_STEPS, largest, measure, read_sweep
+from oltrig.spice import SpiceError
 from conftest import TRIGGER_LIBRARIES
 from oltrig.turnon import TurnOnError, crossing, read_design, reference_netlist, value_at
 
@@ -238,3 +239,35 @@ def test_sweep_that_never_turns_on_fails(tmp_path, spice_models):
     header = spice_models(temp=27, libraries=TRIGGER_LIBRARIES)
     with pytest.raises(TurnOnError, match="never reaches the level"):
         measure(SCHEMATIC, CELL, header, tmp_path / "bench", 3.3, 5.5, 1.0)
+
+
+def sweep_raw(path, names, points):
+    rows = "".join(f" {index}\t" + "\t".join(["0.0"] * len(names)) + "\n" for index in range(points))
+    variables = "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
+    path.write_text(
+        f"Title: sweep\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: {len(names)}\n"
+        f"No. Points: {points}\nVariables:\n{variables}Values:\n{rows}"
+    )
+    return path
+
+
+@pytest.mark.parametrize(
+    "names, points, message",
+    [
+        (("v(anode)", "i(vanode)"), SWEEP_STEPS + 1, r"lacks i\(vtrig\)"),
+        (("v(anode)", "i(vanode)", "i(vtrig)"), SWEEP_STEPS, f"holds {SWEEP_STEPS} points, not {SWEEP_STEPS + 1}"),
+    ],
+    ids=["missing-trigger-current", "short-sweep"],
+)
+def test_incomplete_sweep_fails(tmp_path, names, points, message):
+    with pytest.raises(SpiceError, match=message):
+        read_sweep(sweep_raw(tmp_path / "sweep.raw", names, points))
+
+
+def test_complete_sweep_reads_pad_current_into_the_cell(tmp_path):
+    raw = sweep_raw(tmp_path / "sweep.raw", ("v(anode)", "i(vanode)", "i(vtrig)"), SWEEP_STEPS + 1)
+    raw.write_text(raw.read_text().replace(" 1\t0.0\t0.0\t0.0", " 1\t0.01\t-2e-9\t1e-9"))
+    result = read_sweep(raw)
+    assert result.voltages[1] == 0.01
+    assert result.pad[1] == 2e-9
+    assert result.trig[1] == 1e-9
