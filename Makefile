@@ -9,10 +9,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/padcells.toml
 
-CELLS := oltrig_stack_finger oltrig_trigger_d4 oltrig_trigger_d6 oltrig_trigger_d8
+CELLS := oltrig_stack_finger oltrig_stack_array oltrig_trigger_d4 oltrig_trigger_d6 oltrig_trigger_d8
 
 # LEF PIN USE AND DIRECTION
 LEF_oltrig_stack_finger := --class BLOCK --direction gate_top=INPUT --direction gate_bottom=INPUT --use iovss=GROUND
+LEF_oltrig_stack_array := $(LEF_oltrig_stack_finger) --direction gate_esd=INPUT
 LEF_TRIGGER := --class BLOCK --direction trig=OUTPUT --use iovdd=POWER --use iovss=GROUND
 LEF_oltrig_trigger_d4 := $(LEF_TRIGGER)
 LEF_oltrig_trigger_d6 := $(LEF_TRIGGER)
@@ -20,6 +21,11 @@ LEF_oltrig_trigger_d8 := $(LEF_TRIGGER)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+
+# Cells whose salicide-blocked drains Magic cannot read from GDS get our own
+# extraction, which signoff matches against the schematic.
+PEX_CELLS := oltrig_stack_finger oltrig_stack_array
+PEX := $(PEX_CELLS:%=build/pex/%.spice)
 
 .PHONY: all setup views signoff test update-lef clean
 .DELETE_ON_ERROR:
@@ -35,12 +41,16 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # LAYOUT AND VIEWS
-views: $(GDS) $(LEF)
+views: $(GDS) $(LEF) $(PEX)
 
 build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	@mkdir -p build
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || { tail -20 build/$*.magic.log; exit 1; }
 	test -s $@
+
+build/pex/%.spice: build/gds/%.gds schematic/%.spice oltrig/extract.py oltrig/extract.tcl $(VENV)/.done
+	@mkdir -p build/pex
+	$(PYTHON) -m oltrig.extract --gds $< --cell $* --schematic schematic/$*.spice --out $@
 
 build/lef/%.lef: build/gds/%.gds schematic/%.spice oltrig/lef.py $(VENV)/.done
 	@mkdir -p build/lef

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] rules.tcl]
+
 # DRAWING PRIMITIVES
 # Coordinates are in um. Every rectangle is snapped to the 5 nm grid before it
 # is painted, because Magic silently rounds off-grid boxes.
@@ -25,23 +27,27 @@ proc erase_rect {layer x1 y1 x2 y2} {
 # past the ends of the row to meet M1.c1.
 
 proc contact_row {diffusion contact x1 y1 x2 y2} {
-    paint_rect $diffusion [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    set enclosure [rule Cnt.c]
+    set endcap [rule M1.c1]
+    paint_rect $diffusion [expr {$x1 - $enclosure}] [expr {$y1 - $enclosure}] [expr {$x2 + $enclosure}] [expr {$y2 + $enclosure}]
     paint_rect $contact $x1 $y1 $x2 $y2
     if {$x2 - $x1 >= $y2 - $y1} {
-        paint_rect metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
+        paint_rect metal1 [expr {$x1 - $endcap}] $y1 [expr {$x2 + $endcap}] $y2
     } else {
-        paint_rect metal1 $x1 [expr {$y1 - 0.05}] $x2 [expr {$y2 + 0.05}]
+        paint_rect metal1 $x1 [expr {$y1 - $endcap}] $x2 [expr {$y2 + $endcap}]
     }
 }
 
 # Via1 areas narrower than 0.20 um get no cut in the GDS, so every via area
 # is at least that wide.
 proc via1_area {x1 y1 x2 y2} {
-    if {$x2 - $x1 < 0.2 || $y2 - $y1 < 0.2} {
+    if {$x2 - $x1 < 0.2 - 1e-9 || $y2 - $y1 < 0.2 - 1e-9} {
         error "via1 area [list $x1 $y1 $x2 $y2] is under 0.20 um"
     }
-    paint_rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    paint_rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    set lower [rule V1.c1]
+    set upper [rule M2.c1]
+    paint_rect metal1 [expr {$x1 - $lower}] [expr {$y1 - $lower}] [expr {$x2 + $lower}] [expr {$y2 + $lower}]
+    paint_rect metal2 [expr {$x1 - $upper}] [expr {$y1 - $upper}] [expr {$x2 + $upper}] [expr {$y2 + $upper}]
     paint_rect via1 $x1 $y1 $x2 $y2
 }
 
