@@ -27,7 +27,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 PEX_CELLS := oltrig_stack_finger oltrig_stack_array
 PEX := $(PEX_CELLS:%=build/pex/%.spice)
 
-.PHONY: all setup views signoff test update-lef clean
+.PHONY: all setup views lvs-extracted signoff test update-lef clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -56,12 +56,21 @@ build/lef/%.lef: build/gds/%.gds schematic/%.spice oltrig/lef.py $(VENV)/.done
 	@mkdir -p build/lef
 	$(PYTHON) -m oltrig.lef --gds $< --cell $* --schematic schematic/$*.spice $(LEF_$*) --out $@
 
+# OWN LVS
+# signoff's lvs cannot read these cells' salicide-blocked drains (see
+# signoff/pending), so netgen matches our extraction against the schematic.
+LVS_oltrig_stack_finger := schematic/oltrig_stack_finger.spice
+LVS_oltrig_stack_array := schematic/oltrig_stack_finger.spice schematic/oltrig_stack_array.spice
+
+lvs-extracted: $(PEX) $(VENV)/.done
+	$(foreach cell,$(PEX_CELLS),$(PYTHON) -m oltrig.lvs --layout build/pex/$(cell).spice $(LVS_$(cell):%=--schematic %) --cell $(cell) --folder build/lvs/$(cell) &&) true
+
 update-lef: $(LEF)
 	cp $(LEF) lef/
 
 # SIGN-OFF
 # signoff exits 0 on SIGNOFF OPEN; the last line is kept so CI shows the verdict.
-signoff: views
+signoff: views lvs-extracted
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }
 	@echo "Pending rows:"; cat signoff/pending

@@ -77,7 +77,7 @@ proc stack_finger {} {
     set top [expr {$bottom + $width}]
     set row_bottom [expr {$bottom + 0.2}]
     set row_top [expr {$top - 0.2}]
-    set cell_top [expr {$top + 2.5}]
+    set cell_top [expr {$top + 3.5}]
 
     begin_cell oltrig_stack_finger
 
@@ -148,9 +148,13 @@ proc stack_finger {} {
 
     # PAD AND IOVSS ON METAL2
     # pad leaves at the bottom edge and iovss along the top edge, so the pad
-    # brings each to its own bus without a crossing.
-    set pad_left $gate_top_left
-    set iovss_right [expr {$pad_left - [rule Mn.e]}]
+    # brings each to its own bus without a crossing. Each stripe covers only
+    # its own Metal1, because a wider pad stripe beside the iovss stripes added
+    # 20 fF of wiring to the pad, which the schematic cannot hold.
+    set pad_left [expr {$drain_contact_left - 0.91}]
+    set iovss_right [expr {$source_contact_left + [rule Cnt.a] + 0.1}]
+    # The crossing is 2 um high, so the 4 mA of a driven finger stays within
+    # Metal2's DC limit however the pad taps it.
     set crossing [expr {$top + 1.5}]
     paint_rect metal2 $pad_left 0 [expr {2 * $centre - $pad_left}] [expr {$via_top + 0.05}]
     paint_mirrored metal2 0 [expr {$via_bottom - 0.05}] $iovss_right $crossing

@@ -1,0 +1,428 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from oltrig import finger_layout
+from oltrig.finger_layout import FingerError, check
+from oltrig.lef import LefError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "finger_layout"
+KIT = "ihp-sg13g2"
+FINGER = "oltrig_stack_finger"
+ARRAY = "oltrig_stack_array"
+
+
+# MAGIC BUILDS
+
+def magic_command(script):
+    magic = shutil.which("magic")
+    if magic is None:
+        pytest.fail("magic not found on PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    magicrc = Path(root) / KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not magicrc.is_file():
+        pytest.fail(f"Magic startup file not found: {magicrc}")
+    return [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)]
+
+
+# Same command as the Makefile rule, with BUILD set to a scratch folder
+def build_cell(layout, cell, build):
+    environment = dict(os.environ, BUILD=str(build))
+    result = subprocess.run(
+        magic_command(layout / f"{cell}.tcl"),
+        cwd=build.parent,
+        env=environment,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+    gds = build / "gds" / f"{cell}.gds"
+    assert gds.is_file() and gds.stat().st_size > 0, f"Magic wrote no {gds.name}\n{result.stdout[-2000:]}"
+    return gds
+
+
+def run_cli(gds, cell):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run(
+        [sys.executable, "-m", "oltrig.finger_layout", "--gds", str(gds), "--cell", cell],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = value
+    return figures
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    build = tmp_path_factory.mktemp("finger_layout") / "build"
+    return {cell: build_cell(ROOT / "layout", cell, build) for cell in (FINGER, ARRAY)}
+
+
+# BUILT CELLS
+
+def test_built_finger_passes(built):
+    result = run_cli(built[FINGER], FINGER)
+    assert result.returncode == 0, result.stderr
+    figures = read_figures(result.stdout)
+    assert figures["silicided_area_um2"] == "0"
+    assert float(figures["via1_gap_um"]) <= finger_layout.VIA1_GAP
+    assert float(figures["nwell_gap_um"]) == finger_layout.NWELL_SPACE
+    assert figures["top_gates"] == figures["sources"] == "2"
+    assert figures["contact_rows"] == "4"
+    assert figures["ties"] == figures["joined_ties"] != "0"
+    assert figures["open_actives"] == figures["floating_wells"] == "0"
+
+
+def test_built_array_passes(built):
+    result = run_cli(built[ARRAY], ARRAY)
+    assert result.returncode == 0, result.stderr
+    figures = read_figures(result.stdout)
+    assert figures["silicided_area_um2"] == "0"
+    assert float(figures["via1_gap_um"]) <= finger_layout.VIA1_GAP
+    assert float(figures["nwell_gap_um"]) == finger_layout.NWELL_SPACE
+    assert figures["top_gates"] == figures["sources"] == "10"
+    assert figures["contact_rows"] == "20"
+    assert figures["ties"] == figures["joined_ties"] != "0"
+    assert figures["open_actives"] == figures["floating_wells"] == "0"
+
+
+# DELIBERATE LAYOUT BUGS
+
+@pytest.mark.parametrize(
+    "patch, figure",
+    [
+        ("salblock", "silicided_area_um2"),
+        ("drain_via1", "via1_gap_um"),
+        ("source_nwell", "nwell_gap_um"),
+        ("tie_contacts", "floating_wells"),
+        ("nwell_ends", "open_actives"),
+    ],
+)
+def test_layout_bug_fails(tmp_path, patch, figure):
+    path = CASES / f"{patch}.patch"
+    assert path.read_text().startswith("Deliberate test bug:")
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    applied = subprocess.run(
+        ["patch", "-p1", "--batch", "-i", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=60
+    )
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    gds = build_cell(tmp_path / "layout", FINGER, tmp_path / "build")
+    result = run_cli(gds, FINGER)
+    assert result.returncode != 0
+    assert f"{FINGER} fails: " in result.stderr
+    assert figure in result.stderr.split("fails: ", 1)[1]
+    assert len(result.stderr.splitlines()) == 1
+    assert "Traceback" not in result.stderr
+
+
+# SYNTHETIC FINGER
+# A mirrored finger 4 um wide drawn in nm like the real one, with the left
+# and right half given their own SalBlock, drain Via1 and well edge.
+
+CENTRE = 6480
+BOTTOM, TOP = 2160, 6160
+RING = 1540
+RING_TOP = TOP + 620 + RING
+STEP = 4000  # where a stepped well edge steps
+ROW_LOW, ROW_HIGH = 2360, 5920
+SALBLOCK = (4000, 5650)
+CUT, PITCH, SPACE = 190, 410, 220
+
+
+def contact_cuts():
+    return [(low, low + 160) for low in range(ROW_LOW, ROW_HIGH - 159, 340)]
+
+
+def via_cuts(gap=None, start=0):
+    cuts = []
+    low = ROW_LOW + start
+    while low + CUT <= ROW_HIGH:
+        cuts.append((low, low + CUT))
+        low += PITCH
+        if gap is not None and len(cuts) == 2:
+            low = cuts[-1][1] + gap
+    return cuts
+
+
+def draw_half(add, salblock, drain_vias, well_edge, joined):
+    lower, upper = well_edge if isinstance(well_edge, tuple) else (well_edge, well_edge)
+    add("NWell", 0, 0, lower, STEP)
+    add("NWell", 0, STEP, upper, RING_TOP)
+    add("Activ", 620, 2290, 920, 6030)
+    add("Activ", 2160, BOTTOM, 6080, TOP)
+    add("GatPoly", 2500, BOTTOM - 180, 3100, TOP + 180)
+    add("GatPoly", 3600, BOTTOM - 180, 4200, TOP + 180)
+    for left, right in salblock:
+        add("SalBlock", left, BOTTOM - 380, right, TOP + 200)
+
+    for low, high in contact_cuts():
+        add("Cont", 690, low, 850, high)
+        add("Cont", 2230, low, 2390, high)
+        add("Cont", 5850, low, 6010, high)
+
+    # Source and tie metal
+    if joined:
+        add("Metal1", 640, 2310, 2440, 6010)
+    else:
+        add("Metal1", 640, 2310, 900, 6010)
+        add("Metal1", 1100, 2310, 2440, 6010)
+    for low, high in via_cuts():
+        add("Via1", 1240, low, 1430, high)
+
+    # Drain metal
+    add("Metal1", 4940, 2310, 6060, 6010)
+    for low, high in drain_vias:
+        add("Via1", 5020, low, 5210, high)
+
+
+def write_finger(
+    path,
+    salblock=([SALBLOCK], [SALBLOCK]),
+    drain_vias=(None, None),
+    well_edges=(RING, RING),
+    joined=True,
+    strip=True,
+    trans=kdb.Trans(),
+    subcell=False,
+):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("finger")
+
+    def adder(mirror):
+        def add(layer, x1, y1, x2, y2):
+            if mirror:
+                x1, x2 = 2 * CENTRE - x2, 2 * CENTRE - x1
+            box = kdb.Box(x1, y1, x2, y2)
+            cell.shapes(layout.layer(*finger_layout.LAYERS[layer])).insert(box if subcell else box.transformed(trans))
+        return add
+
+    for side, mirror in enumerate((False, True)):
+        vias = drain_vias[side] if drain_vias[side] is not None else via_cuts()
+        draw_half(adder(mirror), salblock[side], vias, well_edges[side], joined)
+
+    # Shared strip and ring ends
+    add = adder(False)
+    add("NWell", 0, 0, 2 * CENTRE, RING)
+    add("NWell", 0, TOP + 620, 2 * CENTRE, RING_TOP)
+    if strip:
+        add("Activ", 6330, 2290, 6630, 6030)
+        add("pSD", 6300, 2260, 6660, 6060)
+        for low, high in contact_cuts():
+            add("Cont", 6400, low, 6560, high)
+
+    name = "finger"
+    if subcell:
+        top = layout.create_cell("wrapper")
+        top.insert(kdb.CellInstArray(cell.cell_index(), trans))
+        name = "wrapper"
+    layout.write(str(path))
+    return path, name
+
+
+def check_finger(tmp_path, **changes):
+    path, name = write_finger(tmp_path / "case.gds", **changes)
+    return check(path, name)
+
+
+def test_synthetic_finger_passes(tmp_path):
+    figures, failures = check_finger(tmp_path)
+    assert failures == []
+    assert figures == {
+        "top_gates": 2,
+        "silicided_area_um2": 0,
+        "contact_rows": 4,
+        "via1_gap_um": 0.22,
+        "sources": 2,
+        "nwell_gap_um": 0.62,
+        "wells": 1,
+        "open_actives": 0,
+        "ties": 2,
+        "joined_ties": 2,
+        "floating_wells": 0,
+    }
+
+
+@pytest.mark.parametrize(
+    "trans, subcell",
+    [
+        (kdb.Trans(kdb.Trans.R90, 30000, -2000), False),
+        (kdb.Trans(kdb.Trans.R180), False),
+        (kdb.Trans(kdb.Trans.R270), True),
+        (kdb.Trans(kdb.Trans.M45, 1000, 1000), True),
+    ],
+    ids=["r90", "r180", "r270-subcell", "m45-subcell"],
+)
+def test_orientation_and_subcell_keep_figures(tmp_path, trans, subcell):
+    plain, _ = check_finger(tmp_path)
+    figures, failures = check_finger(tmp_path, trans=trans, subcell=subcell)
+    assert failures == []
+    assert figures == plain
+
+
+# SILICIDE AT THE TOP GATE
+
+def test_salblock_at_gate_edge_passes(tmp_path):
+    edge = [(4200, SALBLOCK[1])]
+    figures, failures = check_finger(tmp_path, salblock=(edge, edge))
+    assert failures == []
+    assert figures["silicided_area_um2"] == 0
+
+
+@pytest.mark.parametrize("side", [0, 1], ids=["left", "right"])
+def test_five_nm_silicide_fails(tmp_path, side):
+    salblock = [[SALBLOCK], [SALBLOCK]]
+    salblock[side] = [(4205, SALBLOCK[1])]
+    figures, failures = check_finger(tmp_path, salblock=salblock)
+    assert figures["silicided_area_um2"] == pytest.approx(0.005 * 4.0)
+    assert len(failures) == 1 and failures[0].startswith("silicided_area_um2 = 0.02 ")
+
+
+def test_missing_salblock_fails(tmp_path):
+    figures, failures = check_finger(tmp_path, salblock=([], []))
+    assert figures["silicided_area_um2"] == pytest.approx(2 * (5850 - 4200) * 4000 * 1e-6)
+    assert failures[0].startswith("silicided_area_um2")
+
+
+def test_silicide_island_in_salblock_fails(tmp_path):
+    split = [(SALBLOCK[0], 4800), (4805, SALBLOCK[1])]
+    figures, failures = check_finger(tmp_path, salblock=([SALBLOCK], split))
+    assert figures["silicided_area_um2"] == pytest.approx(0.005 * 4.0)
+    assert failures[0].startswith("silicided_area_um2")
+
+
+def test_no_strip_means_no_top_gate(tmp_path):
+    with pytest.raises(FingerError, match="no top gate found"):
+        check_finger(tmp_path, strip=False)
+
+
+# VIA1 ALONG THE CONTACT ROWS
+
+def test_via1_gap_at_limit_passes(tmp_path):
+    cuts = via_cuts(gap=1000)
+    figures, failures = check_finger(tmp_path, drain_vias=(cuts, cuts))
+    assert failures == []
+    assert figures["via1_gap_um"] == 1.0
+
+
+@pytest.mark.parametrize(
+    "gaps, worst",
+    [((500, 800), 0.8), ((800, 500), 0.8), ((1000, 1005), 1.005), ((1005, 1000), 1.005)],
+    ids=["500-800", "800-500", "1000-1005", "1005-1000"],
+)
+def test_via1_gap_reports_worst_row(tmp_path, gaps, worst):
+    drain_vias = tuple(via_cuts(gap=gap) for gap in gaps)
+    figures, failures = check_finger(tmp_path, drain_vias=drain_vias)
+    assert figures["via1_gap_um"] == worst
+    if worst > finger_layout.VIA1_GAP:
+        assert len(failures) == 1 and failures[0].startswith(f"via1_gap_um = {worst:g} ")
+    else:
+        assert failures == []
+
+
+@pytest.mark.parametrize("start, passes", [(1000, True), (1005, False)], ids=["at-limit", "past-limit"])
+def test_via1_gap_from_row_end(tmp_path, start, passes):
+    cuts = via_cuts(start=start)
+    figures, failures = check_finger(tmp_path, drain_vias=(via_cuts(), cuts))
+    assert figures["via1_gap_um"] == start / 1000
+    assert (failures == []) == passes
+
+
+def test_drain_without_via1_fails(tmp_path):
+    figures, failures = check_finger(tmp_path, drain_vias=([], via_cuts()))
+    assert figures["via1_gap_um"] == pytest.approx((ROW_HIGH - ROW_LOW) / 1000)
+    assert failures[0].startswith("via1_gap_um")
+
+
+# N-WELL RING
+
+@pytest.mark.parametrize(
+    "edges, worst",
+    [((1540, 1560), 0.62), ((1560, 1540), 0.62), ((1540, 1535), 0.625), ((1535, 1540), 0.625)],
+    ids=["620-600", "600-620", "620-625", "625-620"],
+)
+def test_nwell_gap_reports_worst_source(tmp_path, edges, worst):
+    figures, failures = check_finger(tmp_path, well_edges=edges)
+    assert figures["nwell_gap_um"] == worst
+    if worst > finger_layout.NWELL_SPACE:
+        assert len(failures) == 1 and failures[0].startswith(f"nwell_gap_um = {worst:g} ")
+    else:
+        assert failures == []
+
+
+@pytest.mark.parametrize(
+    "edge, worst",
+    [((1540, 1535), 0.625), ((1535, 1540), 0.625), ((1540, 1545), 0.62)],
+    ids=["upper", "lower", "closer"],
+)
+def test_nwell_gap_along_a_stepped_edge(tmp_path, edge, worst):
+    figures, failures = check_finger(tmp_path, well_edges=(RING, edge))
+    assert figures["nwell_gap_um"] == worst
+    assert (failures == []) == (worst <= finger_layout.NWELL_SPACE)
+
+
+def test_unjoined_tie_floats_the_well(tmp_path):
+    figures, failures = check_finger(tmp_path, joined=False)
+    assert figures["ties"] == 2 and figures["joined_ties"] == 0
+    assert len(failures) == 1 and failures[0].startswith("floating_wells = 1")
+
+
+# BAD INPUT
+
+def test_missing_gds_fails(tmp_path):
+    result = run_cli(tmp_path / "absent.gds", FINGER)
+    assert result.returncode != 0
+    assert "absent.gds does not exist" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert result.stdout == ""
+
+
+def test_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a stream file\n")
+    result = run_cli(garbled, FINGER)
+    assert result.returncode != 0
+    assert "is not a GDS file" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert result.stdout == ""
+
+
+def test_wrong_cell_fails(tmp_path):
+    path, _ = write_finger(tmp_path / "case.gds")
+    result = run_cli(path, FINGER)
+    assert result.returncode != 0
+    assert f"has no cell {FINGER} (top cells: finger)" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert result.stdout == ""
+
+
+def test_no_top_gate_fails_on_command_line(tmp_path):
+    path, name = write_finger(tmp_path / "case.gds", strip=False)
+    result = run_cli(path, name)
+    assert result.returncode != 0
+    assert "no top gate found" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_reader_errors_pass_through(tmp_path):
+    with pytest.raises(LefError, match="does not exist"):
+        check(tmp_path / "absent.gds", FINGER)

@@ -1,5 +1,86 @@
 # oltrig pad cells: datasheet
 
+## Stack finger and array
+
+The pull-down of the pad is oltrig_stack_array, five copies of oltrig_stack_finger placed side by side. A finger is two stacked thick-oxide nMOS channels of 24/0.6 um, mirrored about the P+ trigger strip that lies between the two drains. From the strip outwards each half holds the drain, the top gate, the shared middle N+, the bottom gate and the source. An N-well ring closes round the whole finger beyond the sources. The pad stripe on Metal2 covers both drains and leaves at the bottom edge. Two iovss stripes on Metal2 cover the sources and meet in a crossing along the top edge, so each reaches its own bus on Metal2 alone. Because pad enters at the bottom and iovss leaves at the top, the Metal2 path is about equally long at every point along the width. Via1 runs the whole length of every source and drain beside its contact row, so the current crosses each Metal1 column sideways.
+
+The array abuts the fingers on a Metal2 pad bar below them and joins their trigger exits with a Metal1 trig bus above. Its 240 um of channel width (5 fingers x 2 x 24 um) matches the paper. The first finger is driven and sinks the 4 mA class at 0.4 V on its own. The other four hold their bottom gates on gate_esd, which the pad keeps at iovss, so they conduct only in an ESD event. The top gates of all five are on gate_top.
+
+| Cell | Size (um) | Channel width (um) |
+|---|---|---|
+| oltrig_stack_finger | 12.96 x 29.66 | 48 |
+| oltrig_stack_array | 64.80 x 33.26 | 240, one driven finger and four ESD-only fingers |
+
+![Layout of oltrig_stack_finger with the kit's layer colours](finger_layout.png)
+
+*Drawn by `python -m study.finger_picture` (study/finger_picture.py) from build/gds/oltrig_stack_finger.gds with KLayout's own renderer and the kit's layer properties.*
+
+| Port (oltrig_stack_finger) | Layer | Direction | Function |
+|---|---|---|---|
+| pad | Metal2 | inout | both drains, by the pad stripe at the bottom edge |
+| gate_top | Metal1 | input | both top gates, by a strap across the full width, so abutting fingers share it |
+| gate_bottom | Metal1 | input | both bottom gates, by a strap that stops short of the cell edges |
+| trig | Metal1 | inout | the P+ trigger strip, leaving the top edge under the iovss crossing |
+| iovss | Metal2 | ground | both sources and the N-well ties, by the crossing along the top edge |
+
+| Port (oltrig_stack_array) | Layer | Direction | Function |
+|---|---|---|---|
+| pad | Metal2 | inout | the pad bar along the bottom edge, labelled at its left end |
+| gate_top | Metal1 | input | the top gates of all five fingers, at the left edge |
+| gate_bottom | Metal1 | input | the bottom gates of the driven finger, at the left edge |
+| gate_esd | Metal1 | input | the bottom gates of the four ESD-only fingers, at the right edge |
+| trig | Metal1 | inout | the trig bus along the top edge |
+| iovss | Metal2 | ground | the joined crossings of the fingers, labelled at the left edge |
+
+### Ballast
+
+A snapping channel would otherwise gather its current into a narrow filament. We put unsilicided N+ in series with every part of the drain junction to spread the current along the width, and we leave the source silicided, because a source ballast costs drive at the low output level and the drain ballast alone spreads the current. The SalBlock overlaps the top gate so that a misaligned block cannot leave silicide at the gate edge.
+
+| Drain and source geometry | Value (um) | Rule (SG13G2 Layout Rules) |
+|---|---|---|
+| drain contacts to the top gate | 1.65 | |
+| SalBlock over the top gate | 0.2 | |
+| SalBlock short of the drain contacts | 0.2 | Sal.e, SalBlock rules |
+| unsilicided drain N+ between the gate and the block edge | 1.45 | |
+| source contacts to the bottom gate | 0.11 | Cnt.f, Cont rules |
+
+### N-well ring
+
+The paper runs the N-well under the source, which raises the substrate resistance between the trigger node and the guard ring. NW.e1 (SG13G2 Layout Rules, NWell rules) refuses an N+ active that crosses a well edge, so our well cannot do that. It lies at NW.d1 beyond the sources instead, as a ring 1.54 um wide that closes round the finger and is as wide at the ends as at the sides. An N+ tie in the ring is joined to the source metal, so the well sits on iovss, and every path from the trigger strip to the pad's guard ring passes under it.
+
+The ring forms an N-well to substrate junction between iovss and trig. We measured its drawn area and perimeter with KLayout on the merged NWell of the built GDS. In the array the rings of neighbouring fingers merge, so the array has less perimeter than five fingers.
+
+| Cell | N-well area (um2) | N-well perimeter (um) |
+|---|---|---|
+| oltrig_stack_finger | 117.66 | 152.80 |
+| oltrig_stack_array | 588.28 | 537.44 |
+
+Neither the schematic nor our extraction holds a diode for this junction, so every trigger current quoted in this datasheet leaves it out. In normal operation trig is held at iovss and the junction has no bias. When the trigger current lifts trig in an ESD event, the junction is forward biased alongside the sources and takes part of that current.
+
+### Current density on the pull-down path
+
+This is a hand calculation. We read the cut counts and the widths from the built GDS with a short KLayout session and computed the currents by hand. The limits are the DC averages of the kit's technology LEF (DCCURRENTDENSITY AVERAGE), which gives no limit for Cont. Two cases are shown:
+
+- DC: 4 mA in the driven finger alone.
+- HBM: 1.33 A, the peak of a 2 kV HBM discharge through 1.5 kOhm, shared equally by the five fingers.
+
+The current divides as follows. It enters the pad bar at the array's pad port and turns up into each finger's pad stripe, which carries the whole current of its finger at its lower end. Each finger has two drains and two sources, so each half of a finger, from its drain through its two channels to its source, carries half of the finger's current. Each source rises through Via1 into its own iovss stripe (4.98 um wide where two fingers share one, with the same density), and the stripes hand the current to the crossing, which carries it to the iovss port. Only the pad bar and the crossing carry the current of several fingers. In the DC case the driven finger stands next to the ports at the left end, so the bar carries its full current and the crossing the share of its right-hand source. In the finger alone the iovss port sits at the centre of the crossing and the crossing carries the same share. A Metal1 column is crossed sideways from its Via1 columns to its contact row, so the width it offers is its length and not its drawn width (1.12 um at a drain, 1.80 um at a source).
+
+| Conductor | Width (um) or cuts | DC limit | DC current (mA) | DC per um or cut (mA) | DC ratio | HBM current (mA) | HBM per um or cut (mA) | HBM ratio |
+|---|---|---|---|---|---|---|---|---|
+| pad bar, Metal2, between the port and the first finger | 3.00 | 2 mA/um | 4 | 1.33 | 0.67 | 1333 | 444 | 222 |
+| pad stripe of a finger, Metal2, at its lower end | 3.08 | 2 mA/um | 4 | 1.30 | 0.65 | 267 | 87 | 43 |
+| Via1 of one drain | 116 cuts | 0.4 mA per cut | 2 | 0.017 | 0.043 | 133 | 1.15 | 2.9 |
+| Metal1 column of one drain | 23.70 | 1 mA/um | 2 | 0.084 | 0.084 | 133 | 5.6 | 5.6 |
+| drain contact row | 69 cuts | none | 2 | 0.029 | | 133 | 1.93 | |
+| source contact row | 69 cuts | none | 2 | 0.029 | | 133 | 1.93 | |
+| Metal1 column of one source | 23.70 | 1 mA/um | 2 | 0.084 | 0.084 | 133 | 5.6 | 5.6 |
+| Via1 of one source | 116 cuts | 0.4 mA per cut | 2 | 0.017 | 0.043 | 133 | 1.15 | 2.9 |
+| iovss stripe, Metal2, at its upper end | 2.49 | 2 mA/um | 2 | 0.80 | 0.40 | 133 | 54 | 27 |
+| iovss crossing, Metal2, next to the port | 2.00 | 2 mA/um | 2 | 1.0 | 0.50 | 1200 | 600 | 300 |
+
+In the DC case the pad bar and the pad stripe come closest to the limit, at two thirds of it. In the HBM case the crossing carries nine of the ten source shares next to the array's port, so the pad should tap the crossing and the pad bar along their length rather than at one end. The kit gives no pulsed current limit, so the HBM columns are compared with the DC limits only for scale. The kit's compact models say nothing about snapback, so the array's ESD behaviour is not simulated.
+
 ## Trigger circuits
 
 The trigger circuit feeds the P+ trigger strips of the stack fingers. A string of m pnpMPA units runs from the pad to P1. Each unit's N-well base feeds the next unit's emitter, and every collector is the substrate. P1 turns on when the pad rises above VDDIO by its own |VSG| plus the string drop, and the current then flows through the series device into trig. N1 holds trig at iovss in normal operation. With VDDIO at 0 V, as in an ESD event on an unpowered chip, the gates of P1, N1 and the series device are at 0 V, so P1 conducts once the pad exceeds the string drop and two thresholds.
