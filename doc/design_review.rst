@@ -146,6 +146,19 @@ that cover them.
      - Severity
      - Fix
      - Covered by
+   * - R11
+     - The tap-contact fault is invisible to lvs if the finger has its own
+       guard ring, because the ring and the trigger strip share the
+       substrate.
+     - high
+     - The finger draws no substrate tap but its trigger strip, so its four
+       bodies are on trig. The pad draws the guard ring round the array.
+     - The fault ``trigger_tap_contact``. signoff's lvs cannot read the
+       finger's salicide-blocked drains (a ``tool:`` row of
+       ``signoff/pending``), so the fault is caught by ``make
+       lvs-extracted``, which matches our extraction against the schematic
+       with netgen and reports that they do not match
+       (``signoff run signoff/padcells.toml``, faults check).
    * - R15
      - P1's series device shares no voltage without a gate bias of its own.
        With its gate at iovss a pMOS takes only a few tenths of a volt, and
@@ -157,6 +170,17 @@ that cover them.
        the rows ``trigger_d4_stress``, ``trigger_d6_stress`` and
        ``trigger_d8_stress``. The alternatives were run once with
        ``python3 -m study.series_device`` and are tabled in the datasheet.
+   * - R16
+     - The CI budget does not close at 45 minutes. The plan assumed 10 s for
+       a DRC run, while the kit's decks took 54 s on one kit pad.
+     - medium
+     - Slices are kept to edges that differ, the budget uses measured DRC
+       times, and it has lines for the transient rows and the ring.
+     - The README's budget table. signoff's three DRC decks, run alone on
+       each GDS and held to two cores with ``taskset -c 0,1``, took 19.6 and
+       20.9 s on the finger and 17.5 and 23.3 s on the array in two runs
+       each. The slices, the pad's transient rows and the ring are not built
+       yet and get their lines when they are.
 
 Second review
 -------------

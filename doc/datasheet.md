@@ -57,6 +57,27 @@ The ring forms an N-well to substrate junction between iovss and trig. We measur
 
 Neither the schematic nor our extraction holds a diode for this junction, so every trigger current quoted in this datasheet leaves it out. In normal operation trig is held at iovss and the junction has no bias. When the trigger current lifts trig in an ESD event, the junction is forward biased alongside the sources and takes part of that current.
 
+### Results
+
+The array's bench, benches/array_dc.py, solves the finger's four operating points with gate_esd at 0 V and runs one AC point for the pad capacitance, with the pad at VDDIO and every gate off. The figures below are from `signoff sim signoff/padcells.toml array_dc --corner X --at temp=-40,27,125` on our extraction of the array.
+
+| Corner | Temp (C) | isink_ma at VDDIO 3.0 V | isink_ma at VDDIO 3.3 V | pad_cap_ff at VDDIO 3.3 V |
+|---|---|---|---|---|
+| tt | -40 | 5.89 | 6.28 | 408 |
+| tt | 27 | 4.51 | 4.85 | 409 |
+| tt | 125 | 3.19 | 3.46 | 411 |
+| ss | -40 | 5.47 | 5.83 | 425 |
+| ss | 27 | 4.19 | 4.51 | 427 |
+| ss | 125 | 2.97 | 3.22 | 430 |
+| ff | -40 | 6.39 | 6.82 | 390 |
+| ff | 27 | 4.89 | 5.26 | 391 |
+| ff | 125 | 3.46 | 3.75 | 393 |
+
+- One driven finger meets the 4 mA class at tt, 27 C and VDDIO 3.3 V (the row array_sink). At 125 C it gives 2.97 to 3.75 mA, so a pad that must sink 4 mA hot needs a second driven finger.
+- stress_ratio is 1.000 at VDDIO 3.3 V and 0.909 to 0.939 at 3.0 V at every corner and temperature, as for the finger, because the top gate sits at VDDIO over a source at 0 V.
+- The pad capacitance of one finger is 69.27 fF from the schematic and 80.35 fF from our extraction (tt, 27 C, pad and gate_top at 3.3 V, `pytest tests/test_finger_capacitance.py -s`). The difference is 11.1 fF of wiring on the pad, 7.2 fF of it to the substrate (trig, in the finger) and 2.0 fF to iovss.
+- The ballast adds 4.05 Ohm to each channel (1.45 by 24 um of unsilicided N+ at 67 Ohm per square, the kit's Magic extraction rules), which neither netlist holds. At the sink point a finger's two channels take 10 mV of the 0.4 V, so the sink current is about 2.5 % lower than the table gives, by hand calculation.
+
 ### Current density on the pull-down path
 
 This is a hand calculation. We read the cut counts and the widths from the built GDS with a short KLayout session and computed the currents by hand. The limits are the DC averages of the kit's technology LEF (DCCURRENTDENSITY AVERAGE), which gives no limit for Cont. Two cases are shown:
