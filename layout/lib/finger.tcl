@@ -69,8 +69,9 @@ proc stack_finger {} {
     set drain_right [expr {$drain_contact_left + [rule Cnt.a] + [rule Cnt.c]}]
 
     # The strip is 0.25 um of STI from the drain N+ (Act.b, pSD.d).
+    set strip_half [expr {[rule Cnt.a] / 2.0 + [rule Cnt.c]}]
     set strip_left [expr {$drain_right + 0.25}]
-    set centre [expr {$strip_left + 0.15}]
+    set centre [expr {$strip_left + $strip_half}]
     set cell_width [expr {2 * $centre}]
 
     set bottom [expr {$ring + [rule NW.d1]}]
@@ -111,8 +112,8 @@ proc stack_finger {} {
     mirror_contacts hvndiff hvndc $drain_contact_left $row_bottom [expr {$drain_contact_left + [rule Cnt.a]}] $row_top
 
     # TRIGGER STRIP
-    paint_rect hvpsd [expr {$centre - 0.15}] [expr {$row_bottom - 0.07}] [expr {$centre + 0.15}] [expr {$row_top + 0.07}]
-    contact_row hvpsd hvpsc [expr {$centre - 0.08}] $row_bottom [expr {$centre + 0.08}] $row_top
+    paint_rect hvpsd [expr {$centre - $strip_half}] [expr {$row_bottom - [rule Cnt.c]}] [expr {$centre + $strip_half}] [expr {$row_top + [rule Cnt.c]}]
+    contact_row hvpsd hvpsc [expr {$centre - [rule Cnt.a] / 2.0}] $row_bottom [expr {$centre + [rule Cnt.a] / 2.0}] $row_top
 
     # N-WELL RING AND TIES
     set ring_top [expr {$top + [rule NW.d1] + $ring}]
@@ -127,11 +128,11 @@ proc stack_finger {} {
     # gates and holds the others off.
     set bottom_gate_contact [expr {$bottom - 0.55}]
     set bottom_strap [list [expr {$gate_bottom_left - 0.48}] $bottom_gate_contact [expr {2 * $centre - $gate_bottom_left + 0.48}] [expr {$bottom_gate_contact + 0.16}]]
-    paint_mirrored pc [expr {$gate_bottom_left - 0.43}] $bottom_gate_contact [expr {$shared_left - 0.07}] [expr {$bottom_gate_contact + 0.16}]
+    paint_mirrored pc [expr {$gate_bottom_left - 0.43}] $bottom_gate_contact [expr {$shared_left - [rule Cnt.d]}] [expr {$bottom_gate_contact + [rule Cnt.a]}]
     paint_rect metal1 {*}$bottom_strap
 
     set top_gate_contact [expr {$top + 0.59}]
-    paint_mirrored pc [expr {$gate_top_left + 0.07}] $top_gate_contact [expr {$drain_left + 0.43}] [expr {$top_gate_contact + 0.16}]
+    paint_mirrored pc [expr {$gate_top_left + [rule Cnt.d]}] $top_gate_contact [expr {$drain_left + 0.43}] [expr {$top_gate_contact + [rule Cnt.a]}]
     set top_strap [list 0 $top_gate_contact $cell_width [expr {$top_gate_contact + 0.16}]]
     paint_rect metal1 {*}$top_strap
 
@@ -140,11 +141,13 @@ proc stack_finger {} {
     # rows, so Metal1 carries current only across its own width.
     set via_bottom $row_bottom
     set via_top $row_top
-    paint_mirrored metal1 [expr {$tie_left + 0.02}] [expr {$row_bottom - 0.05}] [expr {$source_contact_left + [rule Cnt.a] + 0.05}] [expr {$row_top + 0.05}]
-    mirror_vias [expr {$tie_left + $tie_width - 0.07 + 0.2}] $via_bottom [expr {$source_contact_left - 0.2}] $via_top
-    paint_mirrored metal1 [expr {$drain_contact_left - 0.91}] [expr {$row_bottom - 0.05}] [expr {$drain_contact_left + [rule Cnt.a] + 0.05}] [expr {$row_top + 0.05}]
+    set endcap [rule M1.c1]
+    set tie_contact_right [expr {$tie_left + [rule Cnt.c] + [rule Cnt.a]}]
+    paint_mirrored metal1 [expr {$tie_left + [rule Cnt.c] - $endcap}] [expr {$row_bottom - $endcap}] [expr {$source_contact_left + [rule Cnt.a] + $endcap}] [expr {$row_top + $endcap}]
+    mirror_vias [expr {$tie_contact_right + 0.2}] $via_bottom [expr {$source_contact_left - 0.2}] $via_top
+    paint_mirrored metal1 [expr {$drain_contact_left - 0.91}] [expr {$row_bottom - $endcap}] [expr {$drain_contact_left + [rule Cnt.a] + $endcap}] [expr {$row_top + $endcap}]
     mirror_vias [expr {$drain_contact_left - 0.86}] $via_bottom [expr {$drain_contact_left - 0.2}] $via_top
-    paint_rect metal1 [expr {$centre - 0.13}] [expr {$row_bottom - 0.05}] [expr {$centre + 0.13}] [expr {$top + 0.39}]
+    paint_rect metal1 [expr {$centre - [rule Cnt.a] / 2.0 - $endcap}] [expr {$row_bottom - $endcap}] [expr {$centre + [rule Cnt.a] / 2.0 + $endcap}] [expr {$top + 0.39}]
 
     # PAD AND IOVSS ON METAL2
     # pad leaves at the bottom edge and iovss along the top edge, so the pad

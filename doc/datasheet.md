@@ -192,7 +192,7 @@ Every figure below comes from `signoff run signoff/padcells.toml` on the tree of
 - At 5.5 V the largest voltage across P1 is 1.82 V with 4 diodes, 2.46 V with 6 and 3.07 V with 8, and across the series device 1.88 V. The 8-diode figure is P1's VGS, because its source sits near 0 V while its gate is at VDDIO.
 - stress_ratio is exactly 1.000 at VDDIO 3.3 V in every cell, from the gates of P1 and N1 at VDDIO over a pad at 0 V. The rating is stated at 27 C, so 3.3 V at 125 C lies outside the specification's stated condition.
 - von_error_v is at most 0.054 V (8 diodes, ff, 125 C) and under 6 mV in the other cells. The extracted netlist differs from the stated design only by its wiring capacitance and the drawn junction areas of its transistors, so its DC turn-on follows the stated design closely. The fault diode_short, which shorts one diode of the 6-diode cell in layout and schematic alike, moves it by -0.59 to -0.80 V and fails trigger_d6_turnon.
-- With VDDIO at 0 V the trigger current at 8 V is 0.45 mA with 4 diodes, 65 uA with 6 and 3.0 uA with 8 (tt, 27 C). Over the corners the 6-diode cell gives 22 to 102 uA. Whether that is enough to trigger the fingers' lateral npn cannot be shown with the kit's compact models.
+- With VDDIO at 0 V the trigger current at 8 V is 0.45 mA with 4 diodes, 65 uA with 6 and 3.0 uA with 8 (tt, 27 C). Over the corners the 6-diode cell gives 22 to 102 uA. Whether that is enough to trigger the fingers' lateral npn cannot be shown with the kit's compact models. These currents leave out the fingers' N-well ring junction, which is in no netlist (see the N-well ring above).
 
 The plot shows the trigger current of the three extracted cells against the pad voltage at tt and 27 C, with VDDIO at 3.3 V and at 0 V, from the same run (`python3 -m study.trigger_datasheet`).
 
