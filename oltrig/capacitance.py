@@ -2,7 +2,7 @@ import math
 from pathlib import Path
 
 from oltrig.netlist import NetlistError, read_subcircuit
-from oltrig.spice import SpiceError, run_deck
+from oltrig.spice import SpiceError, read_raw, run_deck
 
 FREQUENCY = 1e6
 
@@ -35,46 +35,6 @@ def write_deck(path, header, netlist, cell, ports, voltages, node, frequency):
     path.write_text("\n".join(lines) + "\n")
 
 
-# COMPLEX RAW FILE
-# oltrig.spice reads real plots only. An AC plot holds "re,im" pairs.
-
-def read_complex(path, source):
-    path = Path(path)
-    if not path.is_file():
-        raise CapacitanceError(f"no ngspice result {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    header = {}
-    names = []
-    values = None
-    for number, line in enumerate(lines):
-        if line.startswith("Variables:"):
-            count = header.get("No. Variables", "")
-            entries = lines[number + 1:number + 1 + int(count)] if count.isdigit() else []
-            names = [entry.split()[1].lower() for entry in entries if len(entry.split()) > 1]
-        elif line.startswith("Values:"):
-            values = " ".join(lines[number + 1:]).split()
-            break
-        elif ":" in line and not names:
-            key, _, value = line.partition(":")
-            header[key.strip()] = value.strip()
-
-    if header.get("Plotname") != "AC Analysis" or header.get("Flags") != "complex":
-        raise CapacitanceError(f"{path} holds no complex AC plot")
-    key = f"i({source.lower()})"
-    if names[:1] != ["frequency"] or key not in names:
-        raise CapacitanceError(f"{path} has no column {key} beside the frequency")
-    if header.get("No. Points") != "1" or values is None or len(values) != len(names) + 1:
-        raise CapacitanceError(f"{path} does not hold exactly one frequency")
-    try:
-        pairs = [tuple(float(part) for part in value.split(",")) for value in values[1:]]
-    except ValueError:
-        raise CapacitanceError(f"{path} has a value that is not a number") from None
-    if any(len(pair) != 2 for pair in pairs):
-        raise CapacitanceError(f"{path} has a value that is not complex")
-    columns = dict(zip(names, pairs))
-    return columns["frequency"][0], complex(*columns[key])
-
-
 # MEASUREMENT
 
 def pad_capacitance(netlist, cell, header, voltages, folder, node="pad", frequency=FREQUENCY):
@@ -101,7 +61,15 @@ def pad_capacitance(netlist, cell, header, voltages, folder, node="pad", frequen
     except SpiceError as error:
         raise CapacitanceError(str(error)) from None
 
-    solved, current = read_complex(raw, f"v{node}")
+    try:
+        columns = read_raw(raw, "AC Analysis")
+    except SpiceError as error:
+        raise CapacitanceError(str(error)) from None
+    key = f"i(v{node})"
+    if "frequency" not in columns or key not in columns or len(columns[key]) != 1:
+        raise CapacitanceError(f"{raw} does not hold {key} at exactly one frequency")
+    solved = columns["frequency"][0].real
+    current = columns[key][0]
     if not math.isclose(solved, frequency, rel_tol=1e-9):
         raise CapacitanceError(f"{raw} was solved at {solved} Hz, not {frequency} Hz")
 

@@ -63,15 +63,22 @@ def read_raw(path, plot):
     except ValueError:
         raise SpiceError(f"{path} does not say how many points it holds") from None
 
-    # Each point is its index followed by one value per variable.
+    # Each point is its index followed by one value per variable. An AC plot
+    # writes every value as "real,imaginary".
     width = len(names) + 1
     if points < 1 or len(values) != points * width:
         raise SpiceError(f"{path} does not hold exactly {points} points of {len(names)} values")
+    convert = to_complex if header.get("Flags") == "complex" else float
     columns = {name: [] for name in names}
     try:
         for start in range(0, len(values), width):
             for name, value in zip(names, values[start + 1:start + width]):
-                columns[name].append(float(value))
+                columns[name].append(convert(value))
     except ValueError:
         raise SpiceError(f"{path} has a value that is not a number") from None
     return columns
+
+
+def to_complex(value):
+    real, imaginary = value.split(",")
+    return complex(float(real), float(imaginary))

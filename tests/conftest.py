@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -97,3 +98,64 @@ def run_bench(tmp_path):
         )
 
     return run
+
+
+# MAGIC BUILDS
+# pytest runs before `make views`, so tests draw cells with the Makefile's
+# Magic command, BUILD pointing to their own folder.
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def magic_command(script):
+    magic = shutil.which("magic")
+    if magic is None:
+        pytest.fail("magic not found on PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    magicrc = Path(root) / KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not magicrc.is_file():
+        pytest.fail(f"Magic startup file not found: {magicrc}")
+    return [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)]
+
+
+def build_cell(layout, cell, build):
+    result = subprocess.run(
+        magic_command(Path(layout) / f"{cell}.tcl"),
+        cwd=Path(build).parent,
+        env=dict(os.environ, BUILD=str(build)),
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        timeout=300,
+    )
+    gds = Path(build) / "gds" / f"{cell}.gds"
+    if result.returncode != 0 or not gds.is_file() or gds.stat().st_size == 0:
+        pytest.fail(f"Magic wrote no {gds.name}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return gds
+
+
+@pytest.fixture(scope="session")
+def built_gds(tmp_path_factory):
+    build = tmp_path_factory.mktemp("views") / "build"
+    return {cell: build_cell(ROOT / "layout", cell, build) for cell in ("oltrig_stack_finger", "oltrig_stack_array")}
+
+
+# OUR EXTRACTION
+# The finger and array benches run on our own extraction, so tests build it
+# with the same Makefile rule and fail when it cannot be built.
+
+@pytest.fixture(scope="session")
+def extracted_netlist():
+    def build(cell):
+        target = f"build/pex/{cell}.spice"
+        made = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True, timeout=900)
+        if made.returncode != 0:
+            pytest.fail(f"make {target} failed:\n{made.stdout}{made.stderr}")
+        path = ROOT / target
+        if not path.is_file():
+            pytest.fail(f"make {target} left no netlist")
+        return path
+
+    return build

@@ -14,20 +14,9 @@ VTOL = 5.5
 STEP = 0.01
 
 
-# EXTRACTED NETLIST
-# The benches run on our own extraction, so the tests build it with the same
-# Makefile rule and fail when it cannot be built.
-
-@pytest.fixture(scope="module")
-def extracted():
-    target = f"build/pex/{CELL}.spice"
-    built = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True, timeout=900)
-    if built.returncode != 0:
-        pytest.fail(f"make {target} failed:\n{built.stdout}{built.stderr}")
-    path = ROOT / target
-    if not path.is_file():
-        pytest.fail(f"make {target} left no netlist")
-    return path
+@pytest.fixture
+def extracted(extracted_netlist):
+    return extracted_netlist(CELL)
 
 
 # SECOND SIMULATION

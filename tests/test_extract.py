@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -13,26 +14,12 @@ SCHEMATIC = ROOT / "schematic" / f"{CELL}.spice"
 PORTS = ["pad", "gate_top", "gate_bottom", "trig", "iovss"]
 
 
-@pytest.fixture(scope="module")
-def finger_gds(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), "layout/oltrig_stack_finger.tcl"],
-        cwd=ROOT, env=environment(BUILD=str(build)), capture_output=True, text=True, timeout=300,
-    )
-    gds = build / "gds" / f"{CELL}.gds"
-    if result.returncode != 0 or not gds.is_file():
-        pytest.fail(f"Magic did not build the finger:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return gds
-
-
-def magic_rcfile():
-    import os
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+@pytest.fixture
+def finger_gds(built_gds):
+    return built_gds[CELL]
 
 
 def environment(**changes):
-    import os
     return dict(os.environ, **changes)
 
 

@@ -1,4 +1,3 @@
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,16 +10,9 @@ SCHEMATIC = ROOT / "schematic" / f"{CELL}.spice"
 BIAS = {"pad": 3.3, "gate_top": 3.3, "gate_bottom": 0.0, "trig": 0.0, "iovss": 0.0}
 
 
-@pytest.fixture(scope="module")
-def extracted():
-    target = f"build/pex/{CELL}.spice"
-    built = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True, timeout=900)
-    if built.returncode != 0:
-        pytest.fail(f"make {target} failed:\n{built.stdout}{built.stderr}")
-    path = ROOT / target
-    if not path.is_file():
-        pytest.fail(f"make {target} left no netlist")
-    return path
+@pytest.fixture
+def extracted(extracted_netlist):
+    return extracted_netlist(CELL)
 
 
 def test_schematic_capacitance_matches_extraction(tmp_path, header, extracted):

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import build_cell
 from oltrig import finger_layout
 from oltrig.finger_layout import FingerError, check
 from oltrig.lef import LefError
@@ -16,38 +17,6 @@ CASES = ROOT / "tests" / "cases" / "finger_layout"
 KIT = "ihp-sg13g2"
 FINGER = "oltrig_stack_finger"
 ARRAY = "oltrig_stack_array"
-
-
-# MAGIC BUILDS
-
-def magic_command(script):
-    magic = shutil.which("magic")
-    if magic is None:
-        pytest.fail("magic not found on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    magicrc = Path(root) / KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    if not magicrc.is_file():
-        pytest.fail(f"Magic startup file not found: {magicrc}")
-    return [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)]
-
-
-# Same command as the Makefile rule, with BUILD set to a scratch folder
-def build_cell(layout, cell, build):
-    environment = dict(os.environ, BUILD=str(build))
-    result = subprocess.run(
-        magic_command(layout / f"{cell}.tcl"),
-        cwd=build.parent,
-        env=environment,
-        stdin=subprocess.DEVNULL,
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    gds = build / "gds" / f"{cell}.gds"
-    assert gds.is_file() and gds.stat().st_size > 0, f"Magic wrote no {gds.name}\n{result.stdout[-2000:]}"
-    return gds
 
 
 def run_cli(gds, cell):
@@ -70,16 +39,10 @@ def read_figures(text):
     return figures
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    build = tmp_path_factory.mktemp("finger_layout") / "build"
-    return {cell: build_cell(ROOT / "layout", cell, build) for cell in (FINGER, ARRAY)}
-
-
 # BUILT CELLS
 
-def test_built_finger_passes(built):
-    result = run_cli(built[FINGER], FINGER)
+def test_built_finger_passes(built_gds):
+    result = run_cli(built_gds[FINGER], FINGER)
     assert result.returncode == 0, result.stderr
     figures = read_figures(result.stdout)
     assert figures["silicided_area_um2"] == "0"
@@ -91,8 +54,8 @@ def test_built_finger_passes(built):
     assert figures["open_actives"] == figures["floating_wells"] == "0"
 
 
-def test_built_array_passes(built):
-    result = run_cli(built[ARRAY], ARRAY)
+def test_built_array_passes(built_gds):
+    result = run_cli(built_gds[ARRAY], ARRAY)
     assert result.returncode == 0, result.stderr
     figures = read_figures(result.stdout)
     assert figures["silicided_area_um2"] == "0"

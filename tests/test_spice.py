@@ -40,3 +40,28 @@ def test_garbled_sweep_fails(tmp_path, text, message):
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(SpiceError, match="no ngspice result"):
         read_raw(tmp_path / "absent.raw", PLOT)
+
+
+# AC PLOTS
+
+def ac_text(value="-1.2e-12,-2.5e-9"):
+    return (
+        "Title: ac\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\nNo. Points: 1\n"
+        f"Variables:\n\t0\tfrequency\tfrequency\n\t1\ti(vpad)\tcurrent\nValues:\n 0\t1e6,0\n\t{value}\n"
+    )
+
+
+def test_ac_values_are_complex(tmp_path):
+    raw = tmp_path / "ac.raw"
+    raw.write_text(ac_text())
+    columns = read_raw(raw, "AC Analysis")
+    assert columns["frequency"] == [complex(1e6, 0)]
+    assert columns["i(vpad)"] == [complex(-1.2e-12, -2.5e-9)]
+
+
+@pytest.mark.parametrize("value", ["-2.5e-9", "-1.2e-12,-2.5e-9,0", "-1.2e-12,j"], ids=["real-only", "three-parts", "garbled"])
+def test_garbled_ac_value_fails(tmp_path, value):
+    raw = tmp_path / "ac.raw"
+    raw.write_text(ac_text(value))
+    with pytest.raises(SpiceError, match="not a number"):
+        read_raw(raw, "AC Analysis")
