@@ -11,7 +11,6 @@ from oltrig.lef import LefError, read_layout, read_ports
 
 SCRIPT = Path(__file__).with_name("extract.tcl")
 SALBLOCK = (28, 0)
-MAGIC_SECONDS = 600
 
 
 class ExtractError(Exception):
@@ -58,21 +57,17 @@ def run_magic(copy, cell, netlist, log):
     environment = dict(os.environ, EXTRACT_GDS=str(copy), EXTRACT_CELL=cell, EXTRACT_NETLIST=str(netlist))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)]
     try:
-        result = subprocess.run(
-            command, cwd=netlist.parent, env=environment, capture_output=True, text=True, timeout=MAGIC_SECONDS
-        )
+        result = subprocess.run(command, cwd=netlist.parent, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise ExtractError("magic is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ExtractError(f"Magic took more than {MAGIC_SECONDS} s") from None
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "EXTRACT FINISHED" not in result.stdout:
         raise ExtractError(f"Magic's extraction of {cell} failed, see {log}")
 
 
 # PORT ORDER
-# Magic lists the ports in label order; the schematic's order is the one
-# that the benches and signoff use.
+# Magic lists the ports in label order. The benches and signoff use the
+# schematic's order.
 
 def order_ports(text, cell, ports):
     pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.MULTILINE | re.IGNORECASE)

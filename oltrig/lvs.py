@@ -5,7 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-NETGEN_SECONDS = 600
 MATCH = "Final result: Circuits match uniquely."
 PROPERTY_ERRORS = "Property errors were found."
 
@@ -65,11 +64,9 @@ def compare(layout, schematics, cell, folder):
         str(setup_file()), report.name,
     ]
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=NETGEN_SECONDS)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise LvsError("netgen is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LvsError(f"netgen took more than {NETGEN_SECONDS} s") from None
     (folder / "netgen.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not report.is_file():
         raise LvsError(f"netgen failed on {cell}, see {folder / 'netgen.log'}")
