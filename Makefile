@@ -20,6 +20,7 @@ LEF_oltrig_trigger_d6 := $(LEF_TRIGGER)
 LEF_oltrig_trigger_d8 := $(LEF_TRIGGER)
 
 GDS := $(CELLS:%=build/gds/%.gds)
+PACKAGE := $(wildcard oltrig/*.py)
 LEF := $(CELLS:%=build/lef/%.lef)
 
 # Cells whose salicide-blocked drains Magic cannot read from GDS get our own
@@ -48,11 +49,11 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || { tail -20 build/$*.magic.log; exit 1; }
 	test -s $@
 
-build/pex/%.spice: build/gds/%.gds schematic/%.spice oltrig/extract.py oltrig/extract.tcl $(VENV)/.done
+build/pex/%.spice: build/gds/%.gds schematic/%.spice $(PACKAGE) oltrig/extract.tcl $(VENV)/.done
 	@mkdir -p build/pex
 	$(PYTHON) -m oltrig.extract --gds $< --cell $* --schematic schematic/$*.spice --out $@
 
-build/lef/%.lef: build/gds/%.gds schematic/%.spice oltrig/lef.py $(VENV)/.done
+build/lef/%.lef: build/gds/%.gds schematic/%.spice $(PACKAGE) $(VENV)/.done
 	@mkdir -p build/lef
 	$(PYTHON) -m oltrig.lef --gds $< --cell $* --schematic schematic/$*.spice $(LEF_$*) --out $@
 

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from oltrig.lef import LefError, read_layout, read_ports
+from oltrig.gds import GdsError, read_layout
+from oltrig.layers import LayerError, kit_layers
+from oltrig.lef import LefError, read_ports
 
 SCRIPT = Path(__file__).with_name("extract.tcl")
-SALBLOCK = (28, 0)
 
 
 class ExtractError(Exception):
@@ -25,9 +26,9 @@ class ExtractError(Exception):
 def write_copy(gds, cell, path):
     try:
         layout, top = read_layout(gds, cell)
-    except LefError as error:
+        index = layout.find_layer(*kit_layers().number("SalBlock"))
+    except (GdsError, LayerError) as error:
         raise ExtractError(str(error)) from None
-    index = layout.find_layer(*SALBLOCK)
     if index is not None:
         layout.clear_layer(index)
     drop_inner_labels(layout, top)

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from oltrig.lef import LefError, read_layout
+from oltrig.gds import GdsError, read_layout
+from oltrig.layers import LayerError, kit_layers
 
 
 # LIMITS
@@ -14,17 +15,7 @@ SILICIDED_AREA = 0.0  # project limit on silicide between a top gate and its Sal
 GRID = 0.005
 SEARCH_DEPTH = 5.0  # how far beyond a source edge the NWell is looked for
 
-# SG13G2 layer map
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "SalBlock": (28, 0),
-    "NWell": (31, 0),
-}
+LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "Via1", "SalBlock", "NWell")
 
 
 class FingerError(Exception):
@@ -51,8 +42,9 @@ class Channel:
 
 def flatten(layout, cell):
     layers = {}
-    for name, (layer, datatype) in LAYERS.items():
-        index = layout.find_layer(layer, datatype)
+    table = kit_layers()
+    for name in LAYERS:
+        index = layout.find_layer(*table.number(name))
         layers[name] = kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
     return layers
 
@@ -336,7 +328,7 @@ def main(argv=None):
 
     try:
         figures, failures = check(args.gds, args.cell)
-    except (LefError, FingerError) as error:
+    except (GdsError, LayerError, FingerError) as error:
         print(f"oltrig.finger_layout: error: {error}", file=sys.stderr)
         return 1
 

@@ -8,33 +8,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from oltrig.gds import GdsError, read_layout
+from oltrig.layers import METALS, ROUTING, LayerError, kit_layers
+from oltrig.lef_reader import LefReadError, parse_lef
 from oltrig.netlist import NetlistError, read_subcircuit
 
-
-# LAYERS
-
-# Routing stack, bottom up
-STACK = (
-    ("Metal1", 8),
-    ("Via1", 19),
-    ("Metal2", 10),
-    ("Via2", 29),
-    ("Metal3", 30),
-    ("Via3", 49),
-    ("Metal4", 50),
-    ("Via4", 66),
-    ("Metal5", 67),
-    ("TopVia1", 125),
-    ("TopMetal1", 126),
-    ("TopVia2", 133),
-    ("TopMetal2", 134),
-)
-METALS = STACK[0::2]
-LAYER_ORDER = {name: position for position, (name, _) in enumerate(STACK)}
-DRAWING = 0
-TEXT = 25  # Magic writes every metal label here, ports also on datatype 2
-BOUNDARY = (189, 4)  # prBoundary
-GDS_HEADER = b"\x00\x06\x00\x02"
+LAYER_ORDER = {name: position for position, name in enumerate(ROUTING)}
 
 # LEF KEYWORDS
 USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
@@ -55,12 +34,15 @@ class LefError(Exception):
     pass
 
 
+# Magic writes every metal label as text on the layer's text purpose, and a
+# port label also as a box on its pin purpose.
 @dataclass(frozen=True)
 class Label:
     name: str
     layer: str
     x: int
     y: int
+    port: bool
 
 
 # SCHEMATIC
@@ -74,34 +56,15 @@ def read_ports(path, cell):
 
 # LAYOUT
 
-def read_layout(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"GDS {path} does not exist")
-    with path.open("rb") as stream:
-        header = stream.read(len(GDS_HEADER))
-    if header != GDS_HEADER:
-        raise LefError(f"{path} is not a GDS file (it does not start with a HEADER record)")
-
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"cannot read GDS {path}: {error}") from None
-    if not layout.has_cell(cell):
-        tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
-        raise LefError(f"{path} has no cell {cell} (top cells: {tops})")
-    return layout, layout.cell(cell)
-
-
-def find_boundary(layout, top):
-    index = layout.find_layer(*BOUNDARY)
+def find_boundary(layout, top, layers):
+    boundary = layers.number("prBoundary", "boundary")
+    index = layout.find_layer(*boundary)
     shapes = []
     if index is not None:
         shapes = [shape for shape in top.shapes(index).each() if not shape.is_text()]
     if not shapes:
         raise LefError(
-            f"cell {top.name} has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]}) in its top level, "
+            f"cell {top.name} has no prBoundary ({boundary[0]}/{boundary[1]}) in its top level, "
             "so its size is unknown (Magic writes it from the FIXED_BBOX property)"
         )
     if len(shapes) > 1:
@@ -112,27 +75,25 @@ def find_boundary(layout, top):
     return polygon.bbox()
 
 
-def text_layers(layout):
-    for name, layer in METALS:
-        index = layout.find_layer(layer, TEXT)
-        if index is not None:
-            yield name, index
-
-
-def find_labels(layout, cell):
+def find_labels(layout, cell, layers):
     labels = []
-    for name, index in text_layers(layout):
+    for name in METALS:
+        index = layout.find_layer(*layers.number(name, "text"))
+        if index is None:
+            continue
+        pin_index = layout.find_layer(*layers.number(name, "pin"))
+        pins = kdb.Region() if pin_index is None else kdb.Region(cell.shapes(pin_index))
         for shape in cell.shapes(index).each(kdb.Shapes.STexts):
             text = shape.text
-            labels.append(Label(text.string, name, text.x, text.y))
+            labels.append(Label(text.string, name, text.x, text.y, covers(pins, kdb.Point(text.x, text.y))))
     return labels
 
 
-def find_nested_labels(layout, top):
+def find_nested_labels(layout, top, layers):
     nested = {}
     for index in top.called_cells():
         cell = layout.cell(index)
-        for label in find_labels(layout, cell):
+        for label in find_labels(layout, cell, layers):
             nested.setdefault(label.name, set()).add(cell.name)
     return nested
 
@@ -157,6 +118,9 @@ class Frame:
     def where(self, label):
         return f"({label.x * self.dbu:.3f}, {label.y * self.dbu:.3f})"
 
+    def to_nanometres(self):
+        return kdb.ICplxTrans(self.dbu * 1000, 0, False, -self.origin[0], -self.origin[1])
+
 
 def micron(nm):
     whole, fraction = divmod(abs(nm), 1000)
@@ -173,18 +137,18 @@ def covers(region, point):
 
 class Nets:
 
-    def __init__(self, layout, top):
+    def __init__(self, layout, top, layers):
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
         self.layers = {}
         self.flat = {}
-        for name, layer in STACK:
-            index = layout.find_layer(layer, DRAWING)
+        for name in ROUTING:
+            index = layout.find_layer(*layers.number(name))
             if index is None:
-                index = layout.layer(layer, DRAWING)
+                index = layout.layer(*layers.number(name))
             self.layers[name] = self.l2n.make_layer(index, name)
             self.flat[name] = kdb.Region(top.begin_shapes_rec(index)).merged()
             self.l2n.connect(self.layers[name])
-        for (lower, _), (upper, _) in zip(STACK, STACK[1:]):
+        for lower, upper in zip(ROUTING, ROUTING[1:]):
             self.l2n.connect(self.layers[lower], self.layers[upper])
         self.l2n.extract_netlist()
         self.circuit = self.l2n.netlist().circuit_by_name(top.name)
@@ -233,7 +197,7 @@ def pieces(region, frame):
 
 def layer_pieces(regions, frame):
     result = []
-    for name, _ in STACK:
+    for name in ROUTING:
         region = regions.get(name)
         if region is not None and not region.is_empty():
             result.append((LAYER_ORDER[name], name, pieces(region, frame)))
@@ -249,6 +213,17 @@ def collect_pins(ports, labels, nested, nets, frame, cell):
 
     for label in sorted(labels, key=lambda label: (label.name, LAYER_ORDER[label.layer], label.x, label.y)):
         if label.name not in wanted:
+            if label.port:
+                problems.append(
+                    f"label {label.name} on {label.layer} at {frame.where(label)} um is a port of the layout "
+                    "but not of the schematic"
+                )
+            continue
+        if not label.port:
+            problems.append(
+                f"label {label.name} on {label.layer} at {frame.where(label)} um has no pin box, "
+                "so it is a plain label and not a port"
+            )
             continue
         net = nets.net_at(label)
         if net is None:
@@ -257,6 +232,16 @@ def collect_pins(ports, labels, nested, nets, frame, cell):
             )
             continue
         placed[label.name].append((label, net))
+
+    # LEF joins the PORTs of a pin inside the cell, so every label of a port
+    # must lie on one piece of metal.
+    for port in ports:
+        pieces_of_port = {}
+        for label, net in placed[port]:
+            pieces_of_port.setdefault(net.cluster_id, label)
+        if len(pieces_of_port) > 1:
+            where = ", ".join(f"{label.layer} at {frame.where(label)} um" for label in pieces_of_port.values())
+            problems.append(f"port {port} is labelled on {len(pieces_of_port)} unjoined pieces of metal ({where})")
 
     owners = {}
     reported = set()
@@ -286,22 +271,18 @@ def collect_pins(ports, labels, nested, nets, frame, cell):
 
     pins = []
     for port in ports:
-        distinct = {}
-        for _, net in placed[port]:
-            distinct.setdefault(net.cluster_id, net)
-        metal = [{name: nets.shapes(net, name) for name, _ in STACK} for net in distinct.values()]
-        shapes = sorted(layer_pieces(regions, frame) for regions in metal)
-        pins.append((port, shapes, metal))
+        net = placed[port][0][1]
+        metal = {name: nets.shapes(net, name) for name in ROUTING}
+        pins.append((port, layer_pieces(metal, frame), metal))
     return pins
 
 
 def obstructions(nets, pins, frame):
     remaining = {}
-    for name, _ in STACK:
+    for name in ROUTING:
         region = nets.flat[name].dup()
         for _, _, metal in pins:
-            for regions in metal:
-                region -= regions[name]
+            region -= metal[name]
         remaining[name] = region
     return layer_pieces(remaining, frame)
 
@@ -344,10 +325,9 @@ def format_lef(cell, source, lef_class, site, origin_nm, size_nm, pins, blockage
         lines.append(f"  PIN {port}")
         lines.append(f"    DIRECTION {directions.get(port, 'INOUT')} ;")
         lines.append(f"    USE {uses.get(port, 'SIGNAL')} ;")
-        for layers in shapes:
-            lines.append("    PORT")
-            lines.extend(geometry_lines(layers, "      "))
-            lines.append("    END")
+        lines.append("    PORT")
+        lines.extend(geometry_lines(shapes, "      "))
+        lines.append("    END")
         lines.append(f"  END {port}")
 
     if blockage:
@@ -376,8 +356,12 @@ def generate(gds, cell, schematic, lef_class, site=None, size=None, uses=None, d
         if unknown:
             raise LefError(f"{option} names {', '.join(unknown)}, not a port of {cell} in {schematic}")
 
-    layout, top = read_layout(gds, cell)
-    boundary = find_boundary(layout, top)
+    try:
+        layers = kit_layers()
+        layout, top = read_layout(gds, cell)
+    except (LayerError, GdsError) as error:
+        raise LefError(str(error)) from None
+    boundary = find_boundary(layout, top, layers)
     frame = Frame(layout.dbu, boundary.p1)
     origin_nm = frame.origin
     size_nm = frame.point(boundary.right, boundary.top)
@@ -387,19 +371,46 @@ def generate(gds, cell, schematic, lef_class, site=None, size=None, uses=None, d
             f"--size requires {micron(size[0])} x {micron(size[1])} um"
         )
 
-    labels = find_labels(layout, top)
-    nested = find_nested_labels(layout, top)
+    labels = find_labels(layout, top, layers)
+    nested = find_nested_labels(layout, top, layers)
     top.flatten(True)
-    nets = Nets(layout, top)
+    nets = Nets(layout, top, layers)
 
-    for name, _ in STACK:
+    for name in ROUTING:
         extent = nets.flat[name].bbox()
         if not extent.empty() and not extent.inside(boundary):
             print(f"oltrig.lef: warning: {name} of {cell} extends past the prBoundary", file=sys.stderr)
 
     pins = collect_pins(ports, labels, nested, nets, frame, cell)
     blockage = obstructions(nets, pins, frame)
-    return format_lef(cell, source_name(gds), lef_class, site, origin_nm, size_nm, pins, blockage, uses, directions)
+    text = format_lef(cell, source_name(gds), lef_class, site, origin_nm, size_nm, pins, blockage, uses, directions)
+    check_output(text, cell, ports, size_nm, nets, frame)
+    return text
+
+
+# READ BACK
+# The written text is read again, so that a formatting fault cannot drop a pin
+# or a shape without notice.
+
+def check_output(text, cell, ports, size_nm, nets, frame):
+    try:
+        library = parse_lef(text, f"the LEF of {cell}")
+    except LefReadError as error:
+        raise LefError(f"the written LEF does not read back: {error}") from None
+    macro = library.macros.get(cell)
+    if list(library.macros) != [cell] or macro.size != size_nm:
+        raise LefError(f"the written LEF does not read back as MACRO {cell} of the cell's size")
+    if list(macro.pins) != list(ports) or any(len(pin.ports) != 1 for pin in macro.pins.values()):
+        raise LefError(f"the written LEF does not read back with one PORT for each of {', '.join(ports)}")
+    shapes = [shape for pin in macro.pins.values() for shape in pin.ports[0]] + macro.obstructions
+    for name in ROUTING:
+        written = kdb.Region()
+        for shape in shapes:
+            if shape.layer == name:
+                written.insert(kdb.Polygon([kdb.Point(x, y) for x, y in shape.points]))
+        drawn = nets.flat[name].transformed(frame.to_nanometres())
+        if not (written.merged() ^ drawn).is_empty():
+            raise LefError(f"the written LEF does not read back with the {name} of {cell}")
 
 
 # COMMAND LINE

@@ -1,9 +1,10 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.lay as klay
+
+from oltrig.layers import LayerError, layer_properties_path
 
 CELL = "oltrig_stack_finger"
 
@@ -12,18 +13,13 @@ class PictureError(Exception):
     pass
 
 
-def layer_properties():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-    if not path.is_file():
-        raise PictureError(f"kit layer properties not found: {path}")
-    return path
-
-
 def draw(gds, cell, out, width):
     if not gds.is_file():
         raise PictureError(f"{gds} does not exist (`make views` builds it)")
-    properties = layer_properties()
+    try:
+        properties = layer_properties_path()
+    except LayerError as error:
+        raise PictureError(str(error)) from None
 
     view = klay.LayoutView()
     view.set_config("background-color", "#ffffff")

@@ -2,12 +2,23 @@
 import argparse
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
+from fractions import Fraction
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+try:
+    import klayout.db as kdb
+except ImportError:
+    sys.exit("measure.py: error: the klayout Python module is missing, run this script with $PYTHON_EXE")
+
+from oltrig.gds import GdsError, read_gds  # noqa: E402
+from oltrig.layers import LAYER_PROPERTIES, METALS, LayerError, kit_root, read_layer_properties  # noqa: E402
+from oltrig.lef_reader import LefReadError, read_lef  # noqa: E402
 
 
 # KIT
@@ -16,8 +27,8 @@ KIT = "ihp-sg13g2"
 LIBRARY = "sg13g2_io"
 LEF_PATH = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 GDS_PATH = "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
-LAYER_PROPERTIES_PATH = "libs.tech/klayout/tech/sg13g2.lyp"
 MAGICRC_PATH = "libs.tech/magic/ihp-sg13g2.magicrc"
+PROBE_SCRIPT = Path(__file__).with_name("probe.tcl")
 
 IO_SITE = "sg13g2_ioSite"
 CORNER_SITE = "sg13g2_cornerSite"
@@ -28,12 +39,11 @@ PAD_PIN = "pad"
 CORE_PINS = ("c2p", "c2p_en", "p2c")
 
 GRID = 0.005
+GRID_NM = 5
 TOLERANCE = 0.001
+DATABASE_MICRONS = 1000  # the kit's I/O LEF has no UNITS, its technology LEF gives 1000
 STRIP = 1.0  # edge strip searched for band shapes, inside the cell
-OUTSIDE = 5.0  # and outside it
 PROBE_INSET = 0.01
-GDS_HEADER = b"\x00\x06\x00\x02"
-BOUNDARY = (189, 4)  # prBoundary
 MAGIC_JOBS = 4
 
 GENERATED_BY = (
@@ -42,7 +52,7 @@ GENERATED_BY = (
 )
 
 # Routing layers above Metal1 carry the buses, so their edge shapes group by net.
-UPPER_METALS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+UPPER_METALS = METALS[1:]
 
 # Magic paint that carries the net of a GDS layer, tried in order. Implant and
 # marker layers have none and take the net of their band.
@@ -75,27 +85,28 @@ class TemplateError(Exception):
     pass
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
+# A kit value off the template grid cannot be drawn by our cells, so it fails
+# here rather than being rounded onto the grid.
+def microns(count, per_micron, what):
+    nanometres = Fraction(count * 1000, per_micron)
+    if nanometres.denominator != 1 or nanometres.numerator % GRID_NM:
+        raise TemplateError(f"{what} at {float(Fraction(count, per_micron)):.4f} um is off the {GRID} um grid")
+    return nanometres.numerator / 1000
 
 
 # KIT FILES
 
 def kit_files(kit, lef=None, gds=None):
-    if kit != KIT:
-        raise TemplateError(f"unknown kit '{kit}', the pad-ring template is measured from {KIT} only")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise TemplateError("PDK_ROOT is not set")
-    kit_root = Path(pdk_root) / kit
-    if not kit_root.is_dir():
-        raise TemplateError(f"kit {kit} not found under PDK_ROOT ({kit_root})")
-
+    try:
+        root = kit_root(kit)
+    except LayerError as error:
+        raise TemplateError(str(error)) from None
     files = {
-        "LEF": Path(lef) if lef else kit_root / LEF_PATH,
-        "GDS": Path(gds) if gds else kit_root / GDS_PATH,
-        "layer properties": kit_root / LAYER_PROPERTIES_PATH,
-        "magicrc": kit_root / MAGICRC_PATH,
+        "LEF": Path(lef) if lef else root / LEF_PATH,
+        "GDS": Path(gds) if gds else root / GDS_PATH,
+        "layer properties": root / LAYER_PROPERTIES,
+        "magicrc": root / MAGICRC_PATH,
+        "probe script": PROBE_SCRIPT,
     }
     for what, path in files.items():
         if not path.is_file():
@@ -103,179 +114,23 @@ def kit_files(kit, lef=None, gds=None):
     return files
 
 
-# LEF READER
-
-class LefReader:
-    def __init__(self, path):
-        self.path = path
-        try:
-            text = path.read_text()
-        except UnicodeDecodeError:
-            raise TemplateError(f"garbled LEF {path}: not a text file") from None
-        except OSError as error:
-            raise TemplateError(f"cannot read LEF {path}: {error}") from None
-        self.tokens = []
-        for number, line in enumerate(text.splitlines(), 1):
-            line = line.split("#", 1)[0].replace(";", " ; ")
-            self.tokens.extend((token, number) for token in line.split())
-        self.position = 0
-
-    def fail(self, message):
-        line = self.tokens[min(self.position, len(self.tokens) - 1)][1] if self.tokens else 0
-        raise TemplateError(f"garbled LEF {self.path} line {line}: {message}")
-
-    def at_end(self):
-        return self.position >= len(self.tokens)
-
-    def peek(self):
-        if self.at_end():
-            self.fail("unexpected end of file")
-        return self.tokens[self.position][0]
-
-    def following(self):
-        if self.position + 1 >= len(self.tokens):
-            self.fail("unexpected end of file")
-        return self.tokens[self.position + 1][0]
-
-    def take(self):
-        token = self.peek()
-        self.position += 1
-        return token
-
-    def statement(self):
-        words = []
-        while True:
-            token = self.take()
-            if token == ";":
-                if not words:
-                    self.fail("empty statement")
-                return words
-            words.append(token)
-
-    def number(self, word):
-        try:
-            return float(word)
-        except ValueError:
-            self.fail(f"'{word}' is not a number")
-
-    def close(self, name):
-        if self.take() != "END":
-            self.fail("END expected")
-        if name is not None and self.take() != name:
-            self.fail(f"END {name} expected")
-
-    def read(self):
-        sites, macros = {}, {}
-        while not self.at_end():
-            keyword = self.peek()
-            if keyword in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE"):
-                self.statement()
-            elif keyword in ("UNITS", "PROPERTYDEFINITIONS"):
-                self.take()
-                while not (self.peek() == "END" and self.following() == keyword):
-                    self.take()
-                self.close(keyword)
-            elif keyword == "SITE":
-                self.take()
-                name = self.take()
-                sites[name] = self.site(name)
-            elif keyword == "MACRO":
-                self.take()
-                name = self.take()
-                macros[name] = self.macro(name)
-            elif keyword == "END" and self.following() == "LIBRARY":
-                break
-            else:
-                self.fail(f"unexpected '{keyword}'")
-        return sites, macros
-
-    def site(self, name):
-        site = {}
-        while self.peek() != "END":
-            words = self.statement()
-            if words[0] == "SIZE":
-                if len(words) != 4 or words[2] != "BY":
-                    self.fail("SIZE w BY h expected")
-                site["size"] = (self.number(words[1]), self.number(words[3]))
-            elif words[0] not in ("CLASS", "SYMMETRY", "ROWPATTERN"):
-                self.fail(f"unexpected '{words[0]}' in SITE {name}")
-        self.close(name)
-        return site
-
-    def macro(self, name):
-        macro = {"pins": {}, "class": None, "size": None}
-        while self.peek() != "END":
-            keyword = self.peek()
-            if keyword == "PIN":
-                self.take()
-                pin = self.take()
-                macro["pins"][pin] = self.pin(pin)
-            elif keyword == "OBS":
-                self.take()
-                self.geometry()
-                self.close(None)
-            else:
-                words = self.statement()
-                if words[0] == "SIZE":
-                    if len(words) != 4 or words[2] != "BY":
-                        self.fail("SIZE w BY h expected")
-                    macro["size"] = (self.number(words[1]), self.number(words[3]))
-                elif words[0] == "ORIGIN":
-                    if len(words) != 3 or any(self.number(word) != 0 for word in words[1:]):
-                        self.fail(f"MACRO {name} has its ORIGIN away from 0 0")
-                elif words[0] == "CLASS":
-                    macro["class"] = " ".join(words[1:])
-                elif words[0] not in ("FOREIGN", "SYMMETRY", "SITE", "PROPERTY", "EEQ", "SOURCE"):
-                    self.fail(f"unexpected '{words[0]}' in MACRO {name}")
-        self.close(name)
-        if macro["size"] is None:
-            self.fail(f"MACRO {name} has no SIZE")
-        return macro
-
-    def pin(self, name):
-        pin = {"direction": None, "use": None, "ports": []}
-        while self.peek() != "END":
-            if self.peek() == "PORT":
-                self.take()
-                pin["ports"].append(self.geometry())
-                self.close(None)
-                continue
-            words = self.statement()
-            if words[0] == "DIRECTION":
-                pin["direction"] = " ".join(words[1:])
-            elif words[0] == "USE":
-                pin["use"] = " ".join(words[1:])
-            elif not (words[0].startswith("ANTENNA") or words[0] in (
-                "SHAPE", "TAPERRULE", "NETEXPR", "SUPPLYSENSITIVITY", "GROUNDSENSITIVITY", "MUSTJOIN", "PROPERTY",
-            )):
-                self.fail(f"unexpected '{words[0]}' in PIN {name}")
-        self.close(name)
-        return pin
-
-    def geometry(self):
-        rects = []
-        layer = None
-        while self.peek() != "END":
-            words = self.statement()
-            if words[0] == "LAYER" and len(words) >= 2:
-                layer = words[1]
-            elif words[0] == "RECT":
-                values = words[3:] if len(words) > 1 and words[1] == "MASK" else words[1:]
-                if len(values) != 4:
-                    self.fail("RECT x1 y1 x2 y2 expected")
-                if layer is None:
-                    self.fail("RECT before LAYER")
-                x1, y1, x2, y2 = (self.number(value) for value in values)
-                rects.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
-            elif words[0] not in ("CLASS", "POLYGON", "VIA", "WIDTH"):
-                self.fail(f"unexpected '{words[0]}' in port or obstruction")
-        return rects
-
-
 # LEF MEASUREMENT
 
+def rectangles(macro, pin):
+    for port in pin.ports:
+        for shape in port:
+            box = shape.box()
+            if box is None:
+                raise TemplateError(f"{pin.name} shape on {shape.layer} of {macro.name} is not a rectangle")
+            yield shape.layer, box
+
+
 def measure_lef(path):
-    sites, macros = LefReader(path).read()
+    try:
+        library = read_lef(path, DATABASE_MICRONS)
+    except LefReadError as error:
+        raise TemplateError(str(error)) from None
+    units = library.units
     template = {}
 
     def need(table, name, what):
@@ -283,179 +138,185 @@ def measure_lef(path):
             raise TemplateError(f"{what} {name} not found in LEF {path}")
         return table[name]
 
-    for key, name in (("site", IO_SITE), ("corner_site", CORNER_SITE)):
-        site = need(sites, name, "SITE")
-        if "size" not in site:
-            raise TemplateError(f"SITE {name} has no SIZE in LEF {path}")
-        template[key] = name
-        template[f"{key}_width"], template[f"{key}_height"] = (snap(value) for value in site["size"])
+    def size(values, what):
+        return tuple(microns(value, units, what) for value in values)
 
-    pad = need(macros, PAD_CELL, "MACRO")
-    width, height = pad["size"]
+    for name, macro in library.macros.items():
+        if macro.origin != (0, 0):
+            raise TemplateError(f"MACRO {name} has its ORIGIN away from 0 0 in LEF {path}")
+
+    for key, name in (("site", IO_SITE), ("corner_site", CORNER_SITE)):
+        template[key] = name
+        template[f"{key}_width"], template[f"{key}_height"] = size(need(library.sites, name, "SITE"), f"SITE {name}")
+
+    pad = need(library.macros, PAD_CELL, "MACRO")
+    width, height = pad.size
     template["pad_cell"] = PAD_CELL
-    template["pad_cell_width"], template["pad_cell_height"] = snap(width), snap(height)
-    corner = need(macros, CORNER_CELL, "MACRO")
+    template["pad_cell_width"], template["pad_cell_height"] = size(pad.size, f"size of {PAD_CELL}")
+    corner = need(library.macros, CORNER_CELL, "MACRO")
     template["corner_cell"] = CORNER_CELL
-    template["corner_width"], template["corner_height"] = (snap(value) for value in corner["size"])
-    filler = need(macros, FILLER_CELL, "MACRO")
+    template["corner_width"], template["corner_height"] = size(corner.size, f"size of {CORNER_CELL}")
+    filler = need(library.macros, FILLER_CELL, "MACRO")
     template["filler_cell"] = FILLER_CELL
-    template["filler_width"] = snap(filler["size"][0])
+    template["filler_width"] = size(filler.size, f"size of {FILLER_CELL}")[0]
 
     # PAD PIN
-    shapes = [shape for port in need(pad["pins"], PAD_PIN, "pad pin")["ports"] for shape in port]
-    rects = {rect for _, rect in shapes}
-    if len(rects) != 1:
+    shapes = list(rectangles(pad, need(pad.pins, PAD_PIN, "pad pin")))
+    boxes = {box for _, box in shapes}
+    if len(boxes) != 1:
         raise TemplateError(f"pin {PAD_PIN} of {PAD_CELL} is not one rectangle on every layer")
-    x0, y0, x1, y1 = rects.pop()
+    x0, y0, x1, y1 = size(boxes.pop(), f"pin {PAD_PIN} of {PAD_CELL}")
     template["pad_pin"] = PAD_PIN
-    template["pad_pin_x0"], template["pad_pin_x1"] = snap(x0), snap(x1)
-    template["pad_pin_y0"], template["pad_pin_y1"] = snap(y0), snap(y1)
+    template["pad_pin_x0"], template["pad_pin_x1"] = x0, x1
+    template["pad_pin_y0"], template["pad_pin_y1"] = y0, y1
     template["pad_pin_layers"] = list(dict.fromkeys(layer for layer, _ in shapes))
 
     # BUSES
     buses = []
-    for net, pin in pad["pins"].items():
-        if pin["use"] not in ("POWER", "GROUND"):
+    for net, pin in pad.pins.items():
+        if pin.use not in ("POWER", "GROUND"):
             continue
-        for layer, (x0, y0, x1, y1) in (shape for port in pin["ports"] for shape in port):
-            if x0 > 0 or x1 < width:
+        for layer, box in rectangles(pad, pin):
+            if box[0] > 0 or box[2] < width:
                 raise TemplateError(f"{net} rectangle on {layer} of {PAD_CELL} does not span the cell")
-            buses.append({"net": net, "layer": layer, "x0": snap(x0), "x1": snap(x1), "y0": snap(y0), "y1": snap(y1)})
+            x0, y0, x1, y1 = size(box, f"{net} rectangle on {layer} of {PAD_CELL}")
+            buses.append({"net": net, "layer": layer, "x0": x0, "x1": x1, "y0": y0, "y1": y1})
     if not buses:
         raise TemplateError(f"{PAD_CELL} has no POWER or GROUND pins in LEF {path}")
-    nets = list(pad["pins"])
+    nets = list(pad.pins)
     template["buses"] = sorted(buses, key=lambda bus: (nets.index(bus["net"]), layer_rank(bus["layer"]), bus["y0"]))
 
     # CORE PINS
     core_pins = []
     for name in CORE_PINS:
-        pin = need(pad["pins"], name, "core pin")
-        for layer, (x0, y0, x1, y1) in (shape for port in pin["ports"] for shape in port):
-            if y1 != height:
+        pin = need(pad.pins, name, "core pin")
+        for layer, box in rectangles(pad, pin):
+            if box[3] != height:
                 raise TemplateError(f"core pin {name} on {layer} of {PAD_CELL} stops short of the core edge")
+            x0, y0, x1, y1 = size(box, f"core pin {name} on {layer} of {PAD_CELL}")
             core_pins.append({
-                "pin": name, "direction": pin["direction"], "layer": layer,
-                "x0": snap(x0), "x1": snap(x1), "y0": snap(y0), "y1": snap(y1),
+                "pin": name, "direction": pin.direction, "layer": layer, "x0": x0, "x1": x1, "y0": y0, "y1": y1,
             })
     template["core_pins"] = core_pins
 
     ring_cells = sorted(
-        name for name, macro in macros.items()
-        if (macro["class"] or "").startswith("PAD") and macro["class"] != "PAD SPACER"
-        and macro["size"] == (width, height)
+        name for name, macro in library.macros.items()
+        if (macro.lef_class or "").startswith("PAD") and macro.lef_class != "PAD SPACER" and macro.size == pad.size
     )
     if PAD_CELL not in ring_cells:
         raise TemplateError(f"{PAD_CELL} is not a pad cell in LEF {path}")
     cells = ring_cells + [FILLER_CELL]
     supplies = sorted({
-        name for cell in cells for name, pin in macros[cell]["pins"].items() if pin["use"] in ("POWER", "GROUND")
+        name for cell in cells for name, pin in library.macros[cell].pins.items() if pin.use in ("POWER", "GROUND")
     })
-    return template, cells, supplies, {name: macros[name]["size"] for name in cells}
-
-
-# LAYER NAMES
-
-def drawing_layers(path):
-    try:
-        root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as error:
-        raise TemplateError(f"cannot read layer properties {path}: {error}") from None
-    names = {}
-    for properties in root.iter("properties"):
-        name = properties.findtext("name") or ""
-        match = re.fullmatch(r"\s*(\d+)/(\d+)\b.*", properties.findtext("source") or "")
-        if match and name.endswith(".drawing"):
-            names[(int(match.group(1)), int(match.group(2)))] = name[: -len(".drawing")]
-    if not names:
-        raise TemplateError(f"no drawing layers in {path}")
-    return names
+    sizes = {name: size(library.macros[name].size, f"size of {name}") for name in cells}
+    return template, cells, supplies, sizes, sorted(library.macros)
 
 
 # GDS MEASUREMENT
 
-def load_gds(path, cells):
+def load_gds(path, cells, macros, boundary):
     try:
-        import klayout.db as db
-    except ImportError:
-        raise TemplateError("the klayout Python module is missing, run this script with $PYTHON_EXE") from None
-    try:
-        with open(path, "rb") as stream:
-            header = stream.read(4)
-    except OSError as error:
-        raise TemplateError(f"cannot read GDS {path}: {error}") from None
-    if header != GDS_HEADER:
-        raise TemplateError(f"garbled GDS {path}: no GDSII header record")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TemplateError(f"garbled GDS {path}: {str(error).splitlines()[0]}") from None
+        layout = read_gds(path)
+    except GdsError as error:
+        raise TemplateError(str(error)) from None
     for name in cells:
         if not layout.has_cell(name):
             raise TemplateError(f"cell {name} not found in GDS {path}")
+
+    # The kit's LEF ends without END LIBRARY, so a LEF cut short after a MACRO
+    # reads as whole. Every cell that the GDS frames with a prBoundary must
+    # therefore have its MACRO, and every MACRO its cell.
+    index = layout.find_layer(*boundary)
+    framed = set() if index is None else {
+        cell.name for cell in layout.each_cell() if not cell.shapes(index).is_empty()
+    }
+    missing = sorted(framed - set(macros))
+    if missing:
+        raise TemplateError(f"GDS cells {', '.join(missing)} have no MACRO in the LEF")
+    missing = sorted(set(macros) - framed)
+    if missing:
+        raise TemplateError(f"MACROs {', '.join(missing)} of the LEF have no cell with a prBoundary in GDS {path}")
     return layout
 
 
-def check_boundary(layout, cell, size, dbu_size):
-    import klayout.db as db
-    index = layout.find_layer(*BOUNDARY)
-    if index is None:
-        return
-    box = db.Region(cell.begin_shapes_rec(index)).bbox()
-    if not box.empty() and (box.left, box.bottom, box.right, box.top) != (0, 0, *dbu_size):
-        raise TemplateError(f"GDS boundary of {cell.name} is {box}, the LEF size is {size[0]} by {size[1]}")
+def check_boundary(layout, cell, size, boundary):
+    index = layout.find_layer(*boundary)
+    shapes = [] if index is None else [shape for shape in cell.shapes(index).each() if not shape.is_text()]
+    if len(shapes) != 1 or not shapes[0].polygon.is_box():
+        raise TemplateError(
+            f"{cell.name} has {len(shapes)} prBoundary shapes in GDS, one rectangle is needed to place it"
+        )
+    box = shapes[0].bbox()
+    found = tuple(microns(value, per_micron(layout), f"prBoundary of {cell.name}") for value in (
+        box.left, box.bottom, box.right, box.top))
+    if found != (0, 0, *size):
+        raise TemplateError(f"GDS boundary of {cell.name} is {found}, the LEF size is {size[0]} by {size[1]}")
+
+
+def per_micron(layout):
+    count = round(1 / layout.dbu)
+    if abs(count * layout.dbu - 1) > 1e-9:
+        raise TemplateError(f"GDS database unit {layout.dbu} um does not divide 1 um")
+    return count
 
 
 def edge_shapes(layout, cell, width, names):
-    import klayout.db as db
     dbu = layout.dbu
+    scale = per_micron(layout)
     right = round(width / dbu)
     depth = min(round(STRIP / dbu), right // 2)
-    outside = round(OUTSIDE / dbu)
     inset = round(PROBE_INSET / dbu)
-    reach = cell.bbox().enlarged(outside, outside)
+
+    # The strips reach past every shape of the cell, so each shape is measured whole.
+    extent = cell.bbox()
+    outside = max(-extent.left, extent.right - right, 0) + 1
+    low, high = extent.bottom - 1, extent.top + 1
     shapes = []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         name = names.get((info.layer, info.datatype))
         if name is None:
             continue
-        region = db.Region(cell.begin_shapes_rec(index))
+        region = kdb.Region(cell.begin_shapes_rec(index))
         region.merge()
         if region.is_empty():
             continue
         for side in ("left", "right"):
             if side == "left":
-                strip = db.Box(-outside, reach.bottom, depth, reach.top)
+                strip = kdb.Box(-outside, low, depth, high)
             else:
-                strip = db.Box(right - depth, reach.bottom, right + outside, reach.top)
-            for polygon in (region & db.Region(strip)).each():
+                strip = kdb.Box(right - depth, low, right + outside, high)
+            for polygon in (region & kdb.Region(strip)).each():
                 box = polygon.bbox()
                 if side == "left" and box.left > 0 or side == "right" and box.right < right:
                     continue
                 outer = box.left if side == "left" else box.right
-                sliver = db.Box(outer, box.bottom, outer + 1, box.top) if side == "left" else \
-                    db.Box(outer - 1, box.bottom, outer, box.top)
-                profile = (db.Region(polygon) & db.Region(sliver)).bbox()
+                sliver = kdb.Box(outer, box.bottom, outer + 1, box.top) if side == "left" else \
+                    kdb.Box(outer - 1, box.bottom, outer, box.top)
+                profile = (kdb.Region(polygon) & kdb.Region(sliver)).bbox()
+                what = f"{name} shape at the {side} edge of {cell.name}"
                 shapes.append({
                     "cell": cell.name, "side": side, "layer": name,
                     "gds_layer": info.layer, "gds_datatype": info.datatype,
-                    "y0": snap(profile.bottom * dbu), "y1": snap(profile.top * dbu),
-                    "overhang": snap((-outer if side == "left" else outer - right) * dbu),
+                    "y0": microns(profile.bottom, scale, what), "y1": microns(profile.top, scale, what),
+                    "overhang": microns(-outer if side == "left" else outer - right, scale, what),
                     "probe": probe_point(polygon, profile, side, right, inset, dbu),
                 })
+    for side in ("left", "right"):
+        if not any(shape["side"] == side for shape in shapes):
+            raise TemplateError(f"{cell.name} has no shapes at its {side} edge, so it gives no edge bands")
     return shapes
 
 
 def probe_point(polygon, profile, side, right, inset, dbu):
-    import klayout.db as db
     step = round(GRID / dbu)
     middle = (profile.bottom + profile.top) // 2 // step * step
     inside = inset if side == "left" else right - inset
     outer = profile.left + inset if side == "left" else profile.right - inset
     for x in (inside, outer):
         for y in (middle, middle + step, middle - step):
-            if polygon.inside(db.Point(x, y)) and polygon.inside(db.Point(x + step, y + step)):
+            if polygon.inside(kdb.Point(x, y)) and polygon.inside(kdb.Point(x + step, y + step)):
                 return (x * dbu, y * dbu)
     return None
 
@@ -463,10 +324,11 @@ def probe_point(polygon, profile, side, right, inset, dbu):
 # MAGIC EXTRACTION
 
 def magic_nodes(layout, shapes, probes, supplies, files, work):
-    import klayout.db as db
     magic = shutil.which("magic")
     if magic is None:
         raise TemplateError("magic not found on PATH")
+    if not probes:
+        raise TemplateError("no edge shape to probe with Magic")
     work.mkdir(parents=True, exist_ok=True)
     for stale in work.glob("probe*"):
         stale.unlink()
@@ -479,39 +341,40 @@ def magic_nodes(layout, shapes, probes, supplies, files, work):
     cells = sorted({shapes[number]["cell"] for number in probes})
     weight = {}
     for name in cells:
-        options = db.SaveLayoutOptions()
+        options = kdb.SaveLayoutOptions()
         options.format = "GDS2"
         options.add_cell(layout.cell(name).cell_index())
         layout.write(str(work / "probe_cell.gds"), options)
         weight[name] = (work / "probe_cell.gds").stat().st_size
     (work / "probe_cell.gds").unlink()
-    count = max(1, min(len(cells), len(os.sched_getaffinity(0)), MAGIC_JOBS))
+    count = min(len(cells), len(os.sched_getaffinity(0)), MAGIC_JOBS)
     jobs = [[] for _ in range(count)]
     for name in sorted(cells, key=lambda item: -weight[item]):
         min(jobs, key=lambda job: sum(weight[item] for item in job)).append(name)
 
     runs = []
     for job, names in enumerate(jobs):
-        options = db.SaveLayoutOptions()
+        options = kdb.SaveLayoutOptions()
         options.format = "GDS2"
         for name in names:
             options.add_cell(layout.cell(name).cell_index())
         layout.write(str(work / f"probe{job}.gds"), options)
         picked = [number for number in probes if shapes[number]["cell"] in names]
-        (work / f"probe{job}.tcl").write_text(probe_script(shapes, picked, supplies, job))
+        (work / f"probe{job}.txt").write_text(probe_list(shapes, picked))
+        environment = dict(
+            os.environ, PROBE_GDS=f"probe{job}.gds", PROBE_LIST=f"probe{job}.txt", PROBE_OUT=f"probe{job}.out",
+            PROBE_SUPPLIES=" ".join(supplies),
+        )
         log = open(work / f"probe{job}.log", "w")
-        command = [magic, "-dnull", "-noconsole", "-rcfile", str(files["magicrc"]), f"probe{job}.tcl"]
-        process = subprocess.Popen(command, cwd=work, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        command = [magic, "-dnull", "-noconsole", "-rcfile", str(files["magicrc"]), str(files["probe script"])]
+        process = subprocess.Popen(
+            command, cwd=work, env=environment, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
+        )
         runs.append((process, log))
 
     failed = []
     for job, (process, log) in enumerate(runs):
-        try:
-            code = process.wait(timeout=600)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            process.wait()
-            code = "timeout"
+        code = process.wait()
         log.close()
         if code != 0:
             failed.append(f"{work / f'probe{job}.log'} (exit {code})")
@@ -528,54 +391,12 @@ def magic_nodes(layout, shapes, probes, supplies, files, work):
     return nodes
 
 
-def probe_script(shapes, probes, supplies, job):
-    # getnode stops at the first supply label it meets, because walking the whole
-    # iovss node, substrate included, takes seconds. A stop on the label of a
-    # subcell port walks the node again in full to find its name in the cell.
-    lines = [
-        "drc off",
-        "gds readonly true",
-        f"set supplies {{{' '.join(supplies)}}}",
-        "foreach name $supplies { getnode abort $name }",
-        f"set out [open probe{job}.out w]",
-        "proc probe {id x y types} {",
-        "    global out supplies",
-        "    box $x $y [expr {$x + 0.005}] [expr {$y + 0.005}]",
-        "    foreach type $types {",
-        "        select clear",
-        "        select area $type",
-        "        if {[llength [lindex [what -list] 0]] == 0} continue",
-        "        set names [lsort -unique [getnode]]",
-        "        set path [split [lindex $names 0] /]",
-        "        if {[llength $path] > 1 && [lindex $path end] in $supplies} {",
-        "            getnode abort",
-        "            set names [lsort -unique [getnode]]",
-        "            foreach name $supplies { getnode abort $name }",
-        "        }",
-        "        puts $out [list NODE $id {*}$names]",
-        "        return",
-        "    }",
-        "    puts $out [list NOPAINT $id]",
-        "}",
-        "if {[catch {",
-        f"    gds read probe{job}.gds",
-    ]
-    loaded = None
+def probe_list(shapes, probes):
+    lines = []
     for number in sorted(probes, key=lambda item: (shapes[item]["cell"], item)):
         shape = shapes[number]
-        if shape["cell"] != loaded:
-            lines += [f"    load {shape['cell']}", "    select top cell", "    expand"]
-            loaded = shape["cell"]
         x, y = shape["probe"]
-        lines.append(f"    probe {number} {x:.3f} {y:.3f} {{{' '.join(MAGIC_TYPES[shape['layer']])}}}")
-    lines += [
-        "} message]} {",
-        "    puts $out [list ERROR $message]",
-        "}",
-        "puts $out DONE",
-        "close $out",
-        "quit -noprompt",
-    ]
+        lines.append(f"{shape['cell']} {number} {x:.3f} {y:.3f} {' '.join(MAGIC_TYPES[shape['layer']])}")
     return "\n".join(lines) + "\n"
 
 
@@ -744,17 +565,20 @@ def profile(shapes):
 def measure(kit, work, lef=None, gds=None):
     files = kit_files(kit, lef, gds)
     template = {"generated_by": GENERATED_BY, "kit": kit, "library": LIBRARY, "unit": "um", "grid": GRID}
-    lef_values, cells, supplies, sizes = measure_lef(files["LEF"])
+    lef_values, cells, supplies, sizes, macros = measure_lef(files["LEF"])
     template.update(lef_values)
     pads = [name for name in cells if name != FILLER_CELL]
 
-    names = drawing_layers(files["layer properties"])
-    layout = load_gds(files["GDS"], cells)
+    try:
+        table = read_layer_properties(files["layer properties"])
+        boundary = table.number("prBoundary", "boundary")
+    except LayerError as error:
+        raise TemplateError(str(error)) from None
+    layout = load_gds(files["GDS"], cells, macros, boundary)
     shapes = []
     for name in cells:
-        width, height = sizes[name]
-        check_boundary(layout, layout.cell(name), sizes[name], (round(width / layout.dbu), round(height / layout.dbu)))
-        shapes += edge_shapes(layout, layout.cell(name), width, names)
+        check_boundary(layout, layout.cell(name), sizes[name], boundary)
+        shapes += edge_shapes(layout, layout.cell(name), sizes[name][0], table.drawing())
 
     # COMPARE WITH THE TEMPLATE PAD
     per_cell = {name: [shape for shape in shapes if shape["cell"] == name] for name in cells}

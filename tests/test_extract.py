@@ -7,6 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from oltrig.extract import ExtractError, extract, order_ports
+from oltrig.layers import kit_layers
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "oltrig_stack_finger"
@@ -46,10 +47,10 @@ def test_copy_for_magic_has_no_salblock(tmp_path, finger_gds):
     extract(finger_gds, CELL, SCHEMATIC, tmp_path / "finger.spice")
     source = kdb.Layout()
     source.read(str(finger_gds))
-    assert source.find_layer(28, 0) is not None
+    assert source.find_layer(*kit_layers().number("SalBlock")) is not None
     copy = kdb.Layout()
     copy.read(str(tmp_path / f"{CELL}.run" / f"{CELL}.gds"))
-    index = copy.find_layer(28, 0)
+    index = copy.find_layer(*kit_layers().number("SalBlock"))
     assert index is None or kdb.Region(copy.top_cell().begin_shapes_rec(index)).is_empty()
 
 
@@ -93,7 +94,7 @@ def test_garbled_gds_fails(tmp_path):
     result = run_cli("--gds", str(garbled), "--cell", CELL, "--schematic", str(SCHEMATIC),
                      "--out", str(tmp_path / "out.spice"))
     assert result.returncode == 1
-    assert "is not a GDS file" in result.stderr
+    assert "does not start with a HEADER record" in result.stderr
     assert "Traceback" not in result.stderr
 
 

@@ -10,7 +10,8 @@ import pytest
 from conftest import build_cell
 from oltrig import finger_layout
 from oltrig.finger_layout import FingerError, check
-from oltrig.lef import LefError
+from oltrig.gds import GdsError
+from oltrig.layers import kit_layers
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "finger_layout"
@@ -176,7 +177,7 @@ def write_finger(
             if mirror:
                 x1, x2 = 2 * CENTRE - x2, 2 * CENTRE - x1
             box = kdb.Box(x1, y1, x2, y2)
-            cell.shapes(layout.layer(*finger_layout.LAYERS[layer])).insert(box if subcell else box.transformed(trans))
+            cell.shapes(layout.layer(*kit_layers().number(layer))).insert(box if subcell else box.transformed(trans))
         return add
 
     for side, mirror in enumerate((False, True)):
@@ -364,7 +365,7 @@ def test_garbled_gds_fails(tmp_path):
     garbled.write_text("not a stream file\n")
     result = run_cli(garbled, FINGER)
     assert result.returncode != 0
-    assert "is not a GDS file" in result.stderr
+    assert "does not start with a HEADER record" in result.stderr
     assert "Traceback" not in result.stderr
     assert result.stdout == ""
 
@@ -387,5 +388,5 @@ def test_no_top_gate_fails_on_command_line(tmp_path):
 
 
 def test_reader_errors_pass_through(tmp_path):
-    with pytest.raises(LefError, match="does not exist"):
+    with pytest.raises(GdsError, match="does not exist"):
         check(tmp_path / "absent.gds", FINGER)

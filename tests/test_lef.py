@@ -7,20 +7,17 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from oltrig import lef
+from oltrig.layers import kit_layers
+from oltrig.lef_reader import read_lef as read_own_lef
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lef"
 
-# GDS layer numbers of the metals and vias used here
-GDS = {
-    "Metal1": 8,
-    "Via1": 19,
-    "Metal2": 10,
-    "Metal3": 30,
-    "TopMetal2": 134,
-}
-BOUNDARY = (189, 4)
-NWELL = (31, 0)
-THICK_OXIDE = (44, 0)
+LAYERS = kit_layers()
+BOUNDARY = LAYERS.number("prBoundary", "boundary")
+NWELL = LAYERS.number("NWell")
+THICK_OXIDE = LAYERS.number("ThickGateOx")
 
 
 # LAYOUT BUILDERS
@@ -31,7 +28,7 @@ def shape(item):
     return kdb.Polygon([kdb.Point(x, y) for x, y in item])
 
 
-def write_gds(path, cell, shapes, labels=(), boundary=None, extra=(), subcells=(), dbu=0.001):
+def write_gds(path, cell, shapes, labels=(), boundary=None, extra=(), subcells=(), dbu=0.001, plain=()):
     layout = kdb.Layout()
     layout.dbu = dbu
     top = layout.create_cell(cell)
@@ -39,7 +36,7 @@ def write_gds(path, cell, shapes, labels=(), boundary=None, extra=(), subcells=(
         top.shapes(layout.layer(*BOUNDARY)).insert(kdb.Box(*boundary))
     for (layer, datatype), box in extra:
         top.shapes(layout.layer(layer, datatype)).insert(kdb.Box(*box))
-    fill(layout, top, shapes, labels)
+    fill(layout, top, shapes, labels, plain)
     for name, sub_shapes, sub_labels in subcells:
         child = layout.create_cell(name)
         fill(layout, child, sub_shapes, sub_labels)
@@ -48,14 +45,16 @@ def write_gds(path, cell, shapes, labels=(), boundary=None, extra=(), subcells=(
     return path
 
 
-def fill(layout, cell, shapes, labels):
+def fill(layout, cell, shapes, labels, plain=()):
     for layer, item in shapes:
-        cell.shapes(layout.layer(GDS[layer], 0)).insert(shape(item))
+        cell.shapes(layout.layer(*LAYERS.number(layer))).insert(shape(item))
 
-    # Text on datatype 25 and a pin box on datatype 2, as Magic writes them
+    # A port label is text with a pin box around it, as Magic writes a port, and a
+    # plain label is the text alone.
     for name, layer, x, y in labels:
-        cell.shapes(layout.layer(GDS[layer], 25)).insert(kdb.Text(name, kdb.Trans(x, y)))
-        cell.shapes(layout.layer(GDS[layer], 2)).insert(kdb.Box(x - 50, y - 50, x + 50, y + 50))
+        cell.shapes(layout.layer(*LAYERS.number(layer, "pin"))).insert(kdb.Box(x - 50, y - 50, x + 50, y + 50))
+    for name, layer, x, y in (*labels, *plain):
+        cell.shapes(layout.layer(*LAYERS.number(layer, "text"))).insert(kdb.Text(name, kdb.Trans(x, y)))
 
 
 def run(*arguments):
@@ -140,9 +139,9 @@ LABEL_INNER = ("inner", "Metal2", 2000, 7500)
 OVERHANG = [(NWELL, (-3000, -1000, 19000, 9000)), (THICK_OXIDE, (-2270, -1270, 18270, 9270))]
 
 
-def two_net_cell(path, labels=(LABEL_A, LABEL_B, LABEL_INNER), shapes=None):
+def two_net_cell(path, labels=(LABEL_A, LABEL_B), shapes=None, plain=(LABEL_INNER,)):
     return write_gds(path, "lefcase", shapes or NET_A + NET_B + FLOATING, labels,
-                     boundary=CELL_BOUNDARY, extra=OVERHANG)
+                     boundary=CELL_BOUNDARY, extra=OVERHANG, plain=plain)
 
 
 def layer_regions(items, layer):
@@ -248,7 +247,7 @@ def test_gds_lands_on_the_lef_outline(tmp_path, two_nets):
         for (_, pin_layer), metal in pins.items():
             if pin_layer == layer:
                 abstract += metal
-        assert same(placed(GDS[layer], 0), abstract.moved(10000, 20000)), layer
+        assert same(placed(*LAYERS.number(layer)), abstract.moved(10000, 20000)), layer
 
 
 @pytest.mark.parametrize(
@@ -277,18 +276,62 @@ def test_use_and_direction(tmp_path):
     assert "    DIRECTION INOUT ;\n    USE GROUND ;" in pin_block(text, "b")
 
 
-def test_separate_metal_gives_separate_ports(tmp_path):
+# LEF joins the PORTs of one pin inside the cell, so a second piece of metal
+# with the same port label would be a false connection.
+def test_labelled_floating_metal_fails(tmp_path):
     shapes = NET_A + NET_B + [("Metal1", (14000, 0, 16000, 2000))]
     labels = (LABEL_A, LABEL_B, ("a", "Metal1", 15000, 1000))
     gds = two_net_cell(tmp_path / "lefcase.gds", labels=labels, shapes=shapes)
     out = tmp_path / "lefcase.lef"
     result = build(gds, CASES / "lefcase_ab.spice", out)
+    assert result.returncode != 0
+    assert "port a is labelled on 2 unjoined pieces of metal" in result.stderr
+    assert not out.exists()
+
+
+def test_two_labels_on_one_metal_give_one_port(tmp_path):
+    labels = (LABEL_A, LABEL_B, ("a", "Metal1", 3000, 500))
+    gds = two_net_cell(tmp_path / "lefcase.gds", labels=labels)
+    out = tmp_path / "lefcase.lef"
+    result = build(gds, CASES / "lefcase_ab.spice", out)
     assert result.returncode == 0, result.stderr
-    text = out.read_text()
-    assert pin_block(text, "a").count("    PORT\n") == 2
-    assert pin_block(text, "b").count("    PORT\n") == 1
-    pins, _ = read_lef(out, "lefcase")
-    assert same(pins[("a", "Metal1")], layer_regions(shapes[:2] + shapes[-1:], "Metal1"))
+    assert pin_block(out.read_text(), "a").count("    PORT\n") == 1
+
+
+def test_own_reader_reads_the_written_lef(two_nets):
+    out, _ = two_nets
+    library = read_own_lef(out)
+    assert list(library.macros) == ["lefcase"] and library.ended
+    macro = library.macros["lefcase"]
+    assert list(macro.pins) == ["a", "b"]
+    assert macro.size == (20000, 10000)
+    assert {shape.layer for shape in macro.pins["b"].ports[0]} == {"Metal1", "Via1", "Metal2"}
+    assert {shape.layer for shape in macro.obstructions} == {"Metal1", "Via1", "Metal2"}
+
+
+# READ BACK
+
+def dropping_last_shape(original):
+    def geometry_lines(layers, indent):
+        return original(layers, indent)[:-1]
+    return geometry_lines
+
+
+def garbling_numbers(original):
+    def geometry_lines(layers, indent):
+        return [line.replace(".000 ", ".0x0 ", 1) for line in original(layers, indent)]
+    return geometry_lines
+
+
+@pytest.mark.parametrize("damage, message", [
+    (dropping_last_shape, "does not read back with the Metal1 of lefcase"),
+    (garbling_numbers, "does not read back: garbled LEF"),
+])
+def test_written_lef_is_read_back(tmp_path, monkeypatch, damage, message):
+    gds = two_net_cell(tmp_path / "lefcase.gds")
+    monkeypatch.setattr(lef, "geometry_lines", damage(lef.geometry_lines))
+    with pytest.raises(lef.LefError, match=message):
+        lef.generate(gds, "lefcase", CASES / "lefcase_ab.spice", "BLOCK")
 
 
 def test_subcell_metal_joins_the_pin(tmp_path):
@@ -394,6 +437,14 @@ def shorted_ports(path):
     return two_net_cell(path, labels=(LABEL_A, ("b", "Metal1", 3000, 500)))
 
 
+def port_not_in_schematic(path):
+    return two_net_cell(path, labels=(LABEL_A, LABEL_B, LABEL_INNER), plain=())
+
+
+def plain_label_of_port(path):
+    return two_net_cell(path, labels=(LABEL_A,), plain=(LABEL_B, LABEL_INNER))
+
+
 def label_in_subcell(path):
     return write_gds(path, "lefcase", NET_A + NET_B, (LABEL_A,), boundary=CELL_BOUNDARY,
                      subcells=[("lefcase_leaf", [], [LABEL_B])])
@@ -412,22 +463,26 @@ def good_cell(path):
     "make_gds, schematic, options, message",
     [
         (None, "lefcase_ab.spice", (), "does not exist"),
-        (garbled_gds, "lefcase_ab.spice", (), "is not a GDS file"),
-        (truncated_gds, "lefcase_ab.spice", (), "cannot read GDS"),
+        (garbled_gds, "lefcase_ab.spice", (), "does not start with a HEADER record"),
+        (truncated_gds, "lefcase_ab.spice", (), "garbled GDS"),
         (good_cell, None, (), "absent.spice does not exist"),
         (good_cell, "garbled.spice", (), "has no .subckt line"),
+        (good_cell, "truncated.spice", (), ".subckt lefcase has no .ends"),
         (good_cell, "lefpad.spice", (), "has no .subckt lefcase line (it defines lefpad)"),
         (no_boundary, "lefcase_ab.spice", (), "has no prBoundary (189/4)"),
         (unlabelled_port, "lefcase_ab.spice", (), "port b of the schematic has no label"),
         (shorted_ports, "lefcase_ab.spice", (), "ports a and b are on one net"),
         (label_in_subcell, "lefcase_ab.spice", (), "found only in lefcase_leaf"),
+        (port_not_in_schematic, "lefcase_ab.spice", (), "label inner on Metal2 at (2.000, 7.500) um is a port of the layout but not of the schematic"),
+        (plain_label_of_port, "lefcase_ab.spice", (), "label b on Metal2 at (12.000, 5.000) um has no pin box"),
         (half_nanometre, "lefcase_ab.spice", (), "8.000500 um is off the 1 nm LEF grid"),
         (good_cell, "lefcase_ab.spice", ("--use", "c=POWER"), "--use names c, not a port"),
         (good_cell, "lefcase_ab.spice", ("--use", "a=SUPPLY"), "is not one of"),
     ],
     ids=[
         "missing-gds", "garbled-gds", "truncated-gds", "missing-schematic", "garbled-schematic",
-        "other-subckt", "no-boundary", "unlabelled-port", "shorted-ports", "label-in-subcell",
+        "truncated-schematic", "other-subckt", "no-boundary", "unlabelled-port", "shorted-ports", "label-in-subcell",
+        "port-not-in-schematic", "plain-label-of-port",
         "off-grid", "unknown-pin-option", "unknown-use",
     ],
 )

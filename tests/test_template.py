@@ -1,11 +1,13 @@
 import copy
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +18,7 @@ KIT = "ihp-sg13g2"
 
 sys.path.insert(0, str(ROOT / "template"))
 import measure  # noqa: E402
+from oltrig.layers import kit_layers  # noqa: E402
 
 
 # HELPERS
@@ -70,19 +73,12 @@ def test_committed_template_matches_kit(committed, fresh):
     assert not differences, "\n".join(differences[:20])
 
 
-def test_shift_past_tolerance_is_caught(committed, tmp_path):
+@pytest.mark.parametrize("shift, passes", [(0.001, True), (0.0011, False), (-0.001, True), (-0.0011, False)])
+def test_compare_tolerance(committed, shift, passes):
     shifted = copy.deepcopy(committed)
-    shifted["edge_bands"][0]["y0"] += 0.002
-    path = tmp_path / "shifted.json"
-    path.write_text(json.dumps(shifted))
-    differences = measure.compare(committed, json.loads(path.read_text()))
-    assert differences == [f"$.edge_bands[0].y0: {committed['edge_bands'][0]['y0']} != {shifted['edge_bands'][0]['y0']}"]
-
-
-def test_shift_within_tolerance_passes(committed):
-    shifted = copy.deepcopy(committed)
-    shifted["pad_cell_width"] += 0.0005
-    assert measure.compare(committed, shifted) == []
+    shifted["pad_cell_width"] += shift
+    for expected, actual in ((committed, shifted), (shifted, committed)):
+        assert (measure.compare(expected, actual) == []) == passes
 
 
 def test_template_says_it_is_generated(committed):
@@ -154,6 +150,245 @@ def test_garbled_lef_is_refused(tmp_path, damage):
         lef.write_bytes(bytes(range(256)) * 8)
     result, output = run_measure(tmp_path, "--kit", KIT, "--lef", str(lef))
     assert_refused(result, output, "garbled LEF")
+
+
+# SHIFTED AND REWRITTEN LEF
+# The iovdd bus on Metal3 at y 93.5 is the first rectangle of that value in the
+# template pad's MACRO.
+
+IOVDD_METAL3 = "RECT 0.000 93.500 80.000 119.000 ;"
+
+
+def pad_macro_edit(old, new):
+    text = (kit_library() / "lef" / "sg13g2_io.lef").read_text()
+    begin = text.index(f"MACRO {measure.PAD_CELL}\n")
+    end = text.index(f"END {measure.PAD_CELL}\n")
+    body = text[begin:end]
+    assert old in body
+    return text[:begin] + body.replace(old, new, 1) + text[end:]
+
+
+def measure_lef_text(folder, text):
+    path = folder / "sg13g2_io.lef"
+    path.write_text(text)
+    return measure.measure_lef(path)[0]
+
+
+def lef_differences(committed, measured):
+    return measure.compare({key: committed[key] for key in measured}, measured)
+
+
+def iovdd_metal3(buses):
+    return [bus for bus in buses if bus["net"] == "iovdd" and bus["layer"] == "Metal3"]
+
+
+def test_unchanged_lef_measures_equal(committed, tmp_path):
+    assert lef_differences(committed, measure_lef_text(tmp_path, pad_macro_edit(IOVDD_METAL3, IOVDD_METAL3))) == []
+
+
+@pytest.mark.parametrize("shift", ["0.001", "0.002", "0.004"])
+def test_lef_bus_off_grid_fails(tmp_path, shift):
+    y0 = f"{93.5 + float(shift):.3f}"
+    text = pad_macro_edit(IOVDD_METAL3, f"RECT 0.000 {y0} 80.000 119.000 ;")
+    with pytest.raises(measure.TemplateError, match=rf"at {y0}0 um is off the 0.005 um grid"):
+        measure_lef_text(tmp_path, text)
+
+
+def test_lef_bus_moved_one_grid_step_differs(committed, tmp_path):
+    text = pad_macro_edit(IOVDD_METAL3, "RECT 0.000 93.505 80.000 119.000 ;")
+    measured = measure_lef_text(tmp_path, text)
+    differences = lef_differences(committed, measured)
+    assert len(differences) == 1 and differences[0].endswith(": 93.5 != 93.505"), differences
+
+
+def test_lef_bus_as_rectangular_polygon_is_read(committed, tmp_path):
+    polygon = "POLYGON 0.000 93.500 80.000 93.500 80.000 119.000 0.000 119.000 ;"
+    measured = measure_lef_text(tmp_path, pad_macro_edit(IOVDD_METAL3, polygon))
+    assert lef_differences(committed, measured) == []
+    assert iovdd_metal3(measured["buses"]) == iovdd_metal3(committed["buses"])
+
+
+def test_lef_bus_as_other_polygon_fails(tmp_path):
+    polygon = "POLYGON 0.000 93.500 80.000 93.500 80.000 119.000 40.000 119.000 40.000 110.000 0.000 110.000 ;"
+    with pytest.raises(measure.TemplateError, match="iovdd shape on Metal3 of sg13g2_IOPadInOut4mA is not a rectangle"):
+        measure_lef_text(tmp_path, pad_macro_edit(IOVDD_METAL3, polygon))
+
+
+def test_lef_via_statement_fails(tmp_path):
+    text = pad_macro_edit(IOVDD_METAL3, f"{IOVDD_METAL3}\n        VIA 40.000 100.000 Via3_YX ;")
+    with pytest.raises(measure.TemplateError, match="VIA statements are not read"):
+        measure_lef_text(tmp_path, text)
+
+
+def test_tech_lef_agrees_with_grid_and_units():
+    text = (kit_library().parent / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef").read_text()
+    assert re.search(r"^\s*DATABASE MICRONS (\d+) ;", text, re.MULTILINE).group(1) == str(measure.DATABASE_MICRONS)
+    assert float(re.search(r"^MANUFACTURINGGRID (\S+) ;", text, re.MULTILINE).group(1)) == measure.GRID
+
+
+# The kit's LEF has no END LIBRARY, so a LEF cut between two MACROs is only
+# found against the GDS.
+def test_lef_cut_at_a_macro_fails(tmp_path):
+    text = (kit_library() / "lef" / "sg13g2_io.lef").read_text()
+    lef = tmp_path / "sg13g2_io.lef"
+    lef.write_text(text[: text.index("MACRO sg13g2_IOPadVdd\n")])
+    result, output = run_measure(tmp_path, "--kit", KIT, "--lef", str(lef))
+    assert_refused(result, output, "GDS cells sg13g2_IOPadVdd have no MACRO in the LEF")
+
+
+# REWRITTEN GDS
+
+def edited_gds(folder, edit):
+    layout = kdb.Layout()
+    layout.read(str(kit_library() / "gds" / "sg13g2_io.gds"))
+    edit(layout)
+    path = folder / "sg13g2_io.gds"
+    layout.write(str(path))
+    return path
+
+
+def boundary_index(layout):
+    return layout.find_layer(*kit_layers().number("prBoundary", "boundary"))
+
+
+def empty(layout, cell):
+    cell.clear_insts()
+    for index in layout.layer_indexes():
+        if index != boundary_index(layout):
+            cell.clear(index)
+
+
+def emptied(name):
+    return lambda layout: empty(layout, layout.cell(name))
+
+
+def every_cell_emptied(layout):
+    for cell in list(layout.each_cell()):
+        if not cell.shapes(boundary_index(layout)).is_empty():
+            empty(layout, cell)
+
+
+def without_boundary(layout):
+    layout.clear_layer(boundary_index(layout))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (emptied(measure.PAD_CELL), f"{measure.PAD_CELL} has no shapes at its left edge"),
+    (emptied(measure.FILLER_CELL), f"{measure.FILLER_CELL} has no shapes at its left edge"),
+    (every_cell_emptied, "has no shapes at its left edge"),
+    (without_boundary, "of the LEF have no cell with a prBoundary"),
+], ids=["empty-pad", "empty-filler", "every-cell-empty", "no-boundary"])
+def test_rewritten_gds_fails(tmp_path, edit, message):
+    result, output = run_measure(tmp_path, "--kit", KIT, "--gds", str(edited_gds(tmp_path, edit)))
+    assert_refused(result, output, message)
+
+
+# EDGE SHAPES
+
+def edge_cell(boxes, dbu=0.001):
+    layout = kdb.Layout()
+    layout.dbu = dbu
+    cell = layout.create_cell("edgecase")
+    for (layer, datatype), box in boxes:
+        cell.shapes(layout.layer(layer, datatype)).insert(kdb.DBox(*box))
+    return layout, cell
+
+
+NWELL = kit_layers().number("NWell")
+NAMES = {NWELL: "NWell"}
+
+
+@pytest.mark.parametrize("left, right", [(6.0, 5.5), (5.5, 6.0), (12.0, 0.0)])
+def test_overhang_is_measured_whole(left, right):
+    layout, cell = edge_cell([(NWELL, (-left, 0, 10 + right, 3))])
+    shapes = measure.edge_shapes(layout, cell, 10.0, NAMES)
+    found = {shape["side"]: (shape["y0"], shape["y1"], shape["overhang"]) for shape in shapes}
+    assert found == {"left": (0.0, 3.0, left), "right": (0.0, 3.0, right)}
+
+
+def test_edge_profile_is_taken_at_the_outer_end():
+    # a T-shaped NWell, 4 um high at the edge and 1 um high where it leaves the cell
+    layout, cell = edge_cell([(NWELL, (0, 0, 10, 4)), (NWELL, (-7, 1, 0.5, 2)), (NWELL, (9.5, 1, 17, 2))])
+    shapes = measure.edge_shapes(layout, cell, 10.0, NAMES)
+    assert sorted((shape["side"], shape["y0"], shape["y1"], shape["overhang"]) for shape in shapes) == [
+        ("left", 1.0, 2.0, 7.0), ("right", 1.0, 2.0, 7.0)]
+
+
+def test_edge_value_off_grid_fails():
+    layout, cell = edge_cell([(NWELL, (0, 0, 10, 3.002))])
+    with pytest.raises(measure.TemplateError, match="NWell shape at the left edge of edgecase at 3.0020 um is off"):
+        measure.edge_shapes(layout, cell, 10.0, NAMES)
+
+
+def test_cell_without_edge_shapes_fails():
+    layout, cell = edge_cell([(NWELL, (0, 0, 10, 3)), (NWELL, (2, 5, 8, 7))])
+    assert len(measure.edge_shapes(layout, cell, 10.0, NAMES)) == 2
+    layout, cell = edge_cell([(NWELL, (2, 0, 8, 3))])
+    with pytest.raises(measure.TemplateError, match="edgecase has no shapes at its left edge"):
+        measure.edge_shapes(layout, cell, 10.0, NAMES)
+
+
+# BANDS AND RECORDS
+
+def edge_record(layer, y0, y1, side="left", net=None, cell="edgecase"):
+    record = {
+        "cell": cell, "side": side, "layer": layer, "gds_layer": 0, "gds_datatype": 0,
+        "y0": y0, "y1": y1, "overhang": 0.0,
+    }
+    if net is not None:
+        record.update(net=net, net_via="cell")
+    return record
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_bands_are_numbered_from_the_bottom(reverse):
+    shapes = [
+        edge_record("NWell", 0.0, 2.0, net="iovdd"),
+        edge_record("NWell", 5.0, 7.0, net="vdd"),
+        edge_record("Metal3", 0.0, 2.0, net="iovss"),
+        edge_record("Metal3", 3.0, 4.0, net="iovdd"),
+        edge_record("Metal3", 6.0, 9.0, net="iovss"),
+    ]
+    measure.group_bands(list(reversed(shapes)) if reverse else shapes)
+    assert [shape["band"] for shape in shapes] == ["nwell1", "nwell2", "iovss1", "iovdd1", "iovss2"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_overlapping_bands_merge_only_on_one_net(reverse):
+    shapes = [
+        edge_record("NWell", 0.0, 2.0, net="iovdd"),
+        edge_record("pSD", 1.0, 3.0),
+        edge_record("Metal3", 0.0, 2.0, net="iovss"),
+        edge_record("Metal3", 1.0, 3.0, net="iovdd"),
+    ]
+    measure.group_bands(list(reversed(shapes)) if reverse else shapes)
+    assert [(shape["band"], shape["net"]) for shape in shapes] == [
+        ("nwell1", "iovdd"), ("nwell1", "iovdd"), ("iovss1", "iovss"), ("iovdd1", "iovdd")]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_band_joining_two_nets_fails(reverse):
+    shapes = [edge_record("NWell", 0.0, 2.0, net="iovdd"), edge_record("Activ", 1.0, 3.0, net="vdd")]
+    with pytest.raises(measure.TemplateError, match="joins nets iovdd, vdd"):
+        measure.group_bands(list(reversed(shapes)) if reverse else shapes)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_records_sort_bands_by_their_lowest_shape(reverse):
+    shapes = [
+        {**edge_record("NWell", 4.0, 6.0, net="iovdd"), "band": "nwell2"},
+        {**edge_record("Activ", 1.0, 6.0, net="iovdd"), "band": "nwell2"},
+        {**edge_record("NWell", 2.0, 3.0, net="vdd"), "band": "nwell1"},
+        {**edge_record("NWell", 2.0, 3.0, net="vdd", side="right"), "band": "nwell1"},
+        {**edge_record("NWell", 8.0, 9.0, net="vdd", side="right"), "band": "nwell3"},
+    ]
+    rows = measure.records(list(reversed(shapes)) if reverse else shapes)
+    assert [(row["band"], row["layer"], row["side"], row["y0"]) for row in rows] == [
+        ("nwell2", "NWell", "left", 4.0),
+        ("nwell2", "Activ", "left", 1.0),
+        ("nwell1", "NWell", "both", 2.0),
+        ("nwell3", "NWell", "right", 8.0),
+    ]
 
 
 @pytest.mark.parametrize("damage", ["truncated", "no header"])

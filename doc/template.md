@@ -2,21 +2,23 @@
 
 Our pad cells are placed in the same ring as the kit's sg13g2_io pads, so they must have the same size, the same buses and the same edge bands. Every layout script and our LEF writer take these numbers from one file, `template/padring.json`. The file is written by `template/measure.py` from the kit's sg13g2_io LEF and GDS and is never edited by hand. A test measures the kit again and holds the committed file to it, so the template cannot drift from the kit.
 
-All lengths are in um on the 0.005 um grid. The template pad is sg13g2_IOPadInOut4mA.
+All lengths are in um on the 0.005 um grid, the kit's manufacturing grid. A kit value off that grid stops the script, because our cells could not repeat it. The template pad is sg13g2_IOPadInOut4mA.
 
 ## What is measured
 
-From the LEF we take the site sizes, the size of the template pad and of the corner, the pad pin, the supply buses (every POWER and GROUND pin rectangle of the template pad) and the core pins on the y = 180 edge.
+From the LEF we take the site sizes, the size of the template pad and of the corner, the pad pin, the supply buses (every POWER and GROUND pin rectangle of the template pad) and the core pins on the y = 180 edge. The LEF is read by the oltrig package's LEF reader, which the LEF writer also uses to read back its own output. Shapes may be given as RECT or as a POLYGON that is a rectangle. Any other polygon, a VIA or a PATH statement stops the script. The kit's I/O LEF has no UNITS statement, so it is read at 1000 database units per um, the value of the kit's technology LEF.
+
+The kit's LEF also ends without END LIBRARY, so a file cut short after a MACRO would read as whole. Every GDS cell with a prBoundary must therefore have a MACRO, and every MACRO a GDS cell with a prBoundary.
 
 From the GDS we take the edge bands. These are the shapes that a cell must repeat at both side edges, because wells, implants and Metal1 merge with the neighbour across an abutting edge. The rules are:
 
 - An edge shape is a merged shape on a drawing layer of the kit's layer table that touches or crosses a side edge (x = 0 or x = cell width). Shapes that stop short of the edge are not edge shapes.
 - The y range is taken where the shape reaches furthest out, so a shape that narrows towards the edge is recorded with its width at the edge.
-- The overhang is how far the shape reaches past the edge. A shape that ends on the edge has an overhang of 0.
+- The overhang is how far the shape reaches past the edge. A shape that ends on the edge has an overhang of 0. The shape is measured whole, however far it reaches.
 - The shapes of one side are grouped into bands by overlapping y ranges. Layers up to Metal1 form the well and tap bands (`nwell`, `pplus`). Metal2 and above form bus bands, which are also split by net and named after it. Bands are numbered from the bottom within their cell, so the numbers of the filler and the pads do not line up.
 - A record with side `both` is identical at the left and the right edge.
 
-We measure the template pad, sg13g2_Filler200 and every other 80 um pad. Pads whose edge shapes equal those of the template pad are listed in `edge_band_cells`. For the others, every layer and side whose shapes differ is recorded in `edge_band_variants`, and those records replace the template pad's shapes on that layer and side.
+We measure the template pad, sg13g2_Filler200 and every other 80 um pad. Each of them must have one prBoundary rectangle of its LEF size and edge shapes at both side edges, or the script stops. Pads whose edge shapes equal those of the template pad are listed in `edge_band_cells`. For the others, every layer and side whose shapes differ is recorded in `edge_band_variants`, and those records replace the template pad's shapes on that layer and side.
 
 ## Nets
 
@@ -24,7 +26,7 @@ The net of every edge shape comes from a Magic extraction of the kit GDS. Magic 
 
 Some bands are open inside a single pad. The pad-side N-well band, for example, is tied to iovdd only in sg13g2_IOPadIOVdd and reaches the other pads through abutment. We therefore join every right edge shape to every left edge shape on the same layer that it meets, across all extracted cells, and take the one top-level label found on the joined node. Such nets are marked `abutment` in `net_via`, the others `cell`.
 
-Magic probes every edge shape of the template pad and the filler, and the differing shapes and bus layers of the variant pads. Pads whose edge geometry equals the template pad (`edge_band_cells`) are compared by geometry only. The script stops with an error when a shape reaches no label, when it joins two labels or when Magic finds no conducting paint under a probe. It never guesses a net.
+The Magic script is template/probe.tcl. Magic probes every edge shape of the template pad and the filler, and the differing shapes and bus layers of the variant pads. Pads whose edge geometry equals the template pad (`edge_band_cells`) are compared by geometry only. The script stops with an error when a shape reaches no label, when it joins two labels or when Magic finds no conducting paint under a probe. It never guesses a net.
 
 Note that `getnode` stops at the first supply label it meets, because a full walk of the iovss node takes seconds per probe. A second label on the same node would therefore go unnoticed.
 
@@ -75,7 +77,7 @@ The kit is found under `$PDK_ROOT`. Any other kit name is refused. `--lef` and `
 
 ## Checks
 
-`tests/test_template.py` measures the kit again and compares every value with the committed file within 1 nm. It also checks that a value moved by 2 nm is caught, that the table below matches the file, that tcllib reads the file, and that a wrong kit name, a missing LEF or GDS and a garbled LEF or GDS each stop the script with an error.
+`tests/test_template.py` measures the kit again and compares every value with the committed file within 1 nm. It also measures copies of the kit's LEF and GDS with one fault each. A bus moved by 1, 2 or 4 nm stops the script as off the grid, and a bus moved by 5 nm is reported by the comparison. A bus written as a rectangular POLYGON measures the same as the RECT. A bus written as another polygon or with a VIA statement, a LEF cut short after a MACRO, a pad or the filler emptied down to its prBoundary, every cell emptied and a GDS without prBoundary each stop the script. The tests also check that the table below matches the file, that tcllib reads the file, and that a wrong kit name, a missing LEF or GDS and a garbled LEF or GDS each stop the script with an error.
 
 ## Kit numbers
 
