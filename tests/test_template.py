@@ -272,12 +272,24 @@ def without_boundary(layout):
     layout.clear_layer(boundary_index(layout))
 
 
+def second_boundary(layout):
+    layout.cell(measure.PAD_CELL).shapes(boundary_index(layout)).insert(kdb.Box(0, 0, 1000, 1000))
+
+
+def boundary_one_step_wide(layout):
+    shapes = layout.cell(measure.PAD_CELL).shapes(boundary_index(layout))
+    shapes.clear()
+    shapes.insert(kdb.Box(0, 0, 80005, 180000))
+
+
 @pytest.mark.parametrize("edit, message", [
     (emptied(measure.PAD_CELL), f"{measure.PAD_CELL} has no shapes at its left edge"),
     (emptied(measure.FILLER_CELL), f"{measure.FILLER_CELL} has no shapes at its left edge"),
     (every_cell_emptied, "has no shapes at its left edge"),
     (without_boundary, "of the LEF have no cell with a prBoundary"),
-], ids=["empty-pad", "empty-filler", "every-cell-empty", "no-boundary"])
+    (second_boundary, f"{measure.PAD_CELL} has 2 prBoundary shapes"),
+    (boundary_one_step_wide, f"GDS boundary of {measure.PAD_CELL} is (0.0, 0.0, 80.005, 180.0)"),
+], ids=["empty-pad", "empty-filler", "every-cell-empty", "no-boundary", "two-boundaries", "wide-boundary"])
 def test_rewritten_gds_fails(tmp_path, edit, message):
     result, output = run_measure(tmp_path, "--kit", KIT, "--gds", str(edited_gds(tmp_path, edit)))
     assert_refused(result, output, message)

@@ -77,7 +77,7 @@ The kit is found under `$PDK_ROOT`. Any other kit name is refused. `--lef` and `
 
 ## Checks
 
-`tests/test_template.py` measures the kit again and compares every value with the committed file within 1 nm. It also measures copies of the kit's LEF and GDS with one fault each. A bus moved by 1, 2 or 4 nm stops the script as off the grid, and a bus moved by 5 nm is reported by the comparison. A bus written as a rectangular POLYGON measures the same as the RECT. A bus written as another polygon or with a VIA statement, a LEF cut short after a MACRO, a pad or the filler emptied down to its prBoundary, every cell emptied and a GDS without prBoundary each stop the script. The tests also check that the table below matches the file, that tcllib reads the file, and that a wrong kit name, a missing LEF or GDS and a garbled LEF or GDS each stop the script with an error.
+`tests/test_template.py` measures the kit again and compares every value with the committed file within 1 nm. It also measures copies of the kit's LEF and GDS with one fault each. A bus moved by 1, 2 or 4 nm stops the script as off the grid, and a bus moved by 5 nm is reported by the comparison. A bus written as a rectangular POLYGON measures the same as the RECT. A bus written as another polygon or with a VIA statement, a LEF cut short after a MACRO, a pad or the filler emptied down to its prBoundary, every cell emptied, a GDS without prBoundary and a pad with a second or a 5 nm wider prBoundary each stop the script. The tests also check that the table below matches the file, that tcllib reads the file, and that a wrong kit name, a missing LEF or GDS and a garbled LEF or GDS each stop the script with an error.
 
 ## Kit numbers
 
