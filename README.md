@@ -60,17 +60,17 @@ The machine image provides Magic, Netgen, ngspice, KLayout with its Python modul
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from `bash .ci/run` on a clean clone of d88fcbe, held to two cores with `taskset -c 0,1` on an 8-core machine. The sign-off time is the run's time for tests and sign-off less the time pytest reports.
+CI must end within 60 minutes on a 2-core machine. The times below come from `bash .ci/run` on a clean clone of 45854f0, held to two cores with `taskset -c 0,1` on an 8-core machine. The sign-off time is the run's time for tests and sign-off less the time pytest reports.
 
 | Stage | Time (s) |
 |---|---|
-| apt and pip install | 31 |
+| apt and pip install | 26 |
 | layout build, LEF and our extraction | 9 |
-| pytest (LEF writer, template measurement, stress checker, benches, turn-on reading, extraction and its match, finger layout checks) | 131 |
-| sign-off, the fault runs included | 312 |
-| whole .ci/run | 483 |
+| pytest (layer table, GDS and LEF readers, LEF writer, template measurement, stress checker, benches, turn-on reading, extraction and its match, finger layout checks) | 139 |
+| sign-off, the fault runs included | 286 |
+| whole .ci/run | 460 |
 
-In the sign-off the DC benches of the finger, the array and the three trigger cells take 251 s, the three fault runs 58 s and drc 32 s for all five cells. signoff's three DRC decks, run alone on one GDS at a time on two cores, took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each). The array holds five fingers and takes about as long, so most of such a run is the decks' own start-up.
+In the sign-off the DC benches of the finger, the array and the three trigger cells take 229 s, the three fault runs 54 s and drc 27 s for all five cells. signoff's three DRC decks, run alone on one GDS at a time on two cores of an earlier build of the same cells (d88fcbe), took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each). The array holds five fingers and takes about as long, so most of such a run is the decks' own start-up.
 
 ## Repository
 
