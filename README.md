@@ -70,7 +70,7 @@ CI must end within 60 minutes on a 2-core machine. The times below come from `ba
 | sign-off, the fault runs included | 286 |
 | whole .ci/run | 460 |
 
-In the sign-off the DC benches of the finger, the array and the three trigger cells take 229 s, the three fault runs 54 s and drc 27 s for all five cells. signoff's three DRC decks, run alone on one GDS at a time on two cores of an earlier build of the same cells (d88fcbe), took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each). The array holds five fingers and takes about as long, so most of such a run is the decks' own start-up.
+In the sign-off the DC benches of the finger, the array and the three trigger cells take 229 s, the three fault runs 54 s and drc 27 s for all five cells. signoff's three DRC decks, run alone on one GDS at a time on two cores with the GDS files of d88fcbe, took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each). The array holds five fingers and takes about as long, so most of such a run is the decks' own start-up.
 
 ## Repository
 
