@@ -394,7 +394,7 @@ def generate(gds, cell, schematic, lef_class, site=None, size=None, uses=None, d
 
 def check_output(text, cell, ports, size_nm, nets, frame):
     try:
-        library = parse_lef(text, f"the LEF of {cell}")
+        library = parse_lef(text, f"written for {cell}")
     except LefReadError as error:
         raise LefError(f"the written LEF does not read back: {error}") from None
     macro = library.macros.get(cell)

@@ -39,7 +39,7 @@ PAD_PIN = "pad"
 CORE_PINS = ("c2p", "c2p_en", "p2c")
 
 GRID = 0.005
-GRID_NM = 5
+GRID_NM = round(GRID * 1000)
 TOLERANCE = 0.001
 DATABASE_MICRONS = 1000  # the kit's I/O LEF has no UNITS, its technology LEF gives 1000
 STRIP = 1.0  # edge strip searched for band shapes, inside the cell
