@@ -28,7 +28,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 PEX_CELLS := oltrig_stack_finger oltrig_stack_array
 PEX := $(PEX_CELLS:%=build/pex/%.spice)
 
-.PHONY: all setup views lvs-extracted signoff test update-lef clean
+.PHONY: all setup views lvs-extracted study study-check signoff test update-lef clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -69,6 +69,23 @@ lvs-extracted: $(PEX) $(VENV)/.done
 update-lef: $(LEF)
 	cp $(LEF) lef/
 
+# EQ. (1) STUDY
+# The study runs on the trigger cells' netlists as `signoff extract` writes
+# them. `make study` rewrites its committed note, plot and datasheet table;
+# `make study-check` reruns it and fails on a difference over 0.1 mV.
+TRIGGERS := oltrig_trigger_d4 oltrig_trigger_d6 oltrig_trigger_d8
+EXTRACTED := $(TRIGGERS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds schematic/%.spice
+	signoff extract $(CONFIG) $*
+	test -s $@
+
+study: $(EXTRACTED) $(VENV)/.done
+	$(PYTHON) -m study.string_drop
+
+study-check: $(EXTRACTED) $(VENV)/.done
+	$(PYTHON) -m study.string_drop --check
+
 # SIGN-OFF
 # signoff exits 0 on SIGNOFF OPEN; the last line is kept so CI shows the verdict.
 signoff: views lvs-extracted
@@ -79,6 +96,7 @@ signoff: views lvs-extracted
 # TESTS
 test: setup
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) study-check
 	$(MAKE) signoff
 
 clean:

@@ -77,16 +77,17 @@ def um(value):
     return f"{value:.6g}u"
 
 
+def pnp_size(unit):
+    return f"a={unit.w * unit.l:.6g}p p={um(2 * (unit.w + unit.l))}"
+
+
 def reference_netlist(design, name):
-    unit = design.unit
-    area = f"{unit.w * unit.l:.6g}p"
-    perimeter = um(2 * (unit.w + unit.l))
     lines = [f".subckt {name} {' '.join(PORTS)}"]
 
     emitter = "anode"
     for index in range(1, design.diodes + 1):
         base = "cathode" if index == design.diodes else f"base{index}"
-        lines.append(f"xd{index} iovss {base} {emitter} pnpMPA a={area} p={perimeter}")
+        lines.append(f"xd{index} iovss {base} {emitter} pnpMPA {pnp_size(design.unit)}")
         emitter = base
 
     def mos(name, drain, gate, source, bulk, model, size):

@@ -159,3 +159,19 @@ def extracted_netlist():
         return path
 
     return build
+
+
+# SIGNOFF'S EXTRACTION
+# The trigger cells' studies run on the netlist that `signoff extract`
+# writes, made by the Makefile's rule.
+
+@pytest.fixture(scope="session")
+def signoff_netlist():
+    def build(cell):
+        target = f"build/extracted/{cell}.spice"
+        made = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True, timeout=900)
+        if made.returncode != 0:
+            pytest.fail(f"make {target} failed:\n{made.stdout}{made.stderr}")
+        return ROOT / target
+
+    return build

@@ -274,6 +274,36 @@ Written by `python3 -m study.trigger_datasheet` from the runs in `build/signoff/
 
 <!-- END TRIGGER TABLES -->
 
+### String drop
+
+Eq. (1) of the paper, in its Section II-C after Maloney and Dabral, gives the drop of a string of m diodes from one unit's drop V_1, its ideality factor n and the beta of its parasitic vertical pnp. We compare it with ngspice on the three extracted strings, with VDDIO, trig and iovss at 0 V, at the three corners and at -40, 27 and 125 C (`make study`, which runs `python3 -m study.string_drop`). Its note, "Eq. (1) against the extracted diode strings", gives the method, the unit's figures, every half decade of each sweep and the current ranges of agreement. `make test` runs the study again and fails if its note or the table below moves by more than 0.1 mV.
+
+- Eq. (1) counts the first unit's drop across its N-well base resistance m times, so from 100 uA up it lies above the simulated drop in every run.
+- The bases of a string stand volts above the substrate, where the model's Early effect raises beta, so even the ideal region leaves a difference that grows with the diode count. The 8-diode string agrees within 10 mV at no point at 27 C.
+- At 125 C the N-well leakage takes the current of the last units at low string current, which Eq. (1) leaves out.
+
+The table gives, at 27 C, the largest difference (Eq. (1) less ngspice) below 100 uA and the first string current at which the two lie more than 50 mV apart. The trigger benches simulate the strings and use Eq. (1) nowhere.
+
+<!-- BEGIN STRING DROP -->
+Written by `python3 -m study.string_drop`.
+
+| Cell | Corner | largest difference below 100 uA (mV) | at | first above 50 mV |
+|---|---|---|---|---|
+| oltrig_trigger_d4 | tt | 47.29 | 89.1 uA | 100 uA |
+| oltrig_trigger_d4 | ss | 49.70 | 89.1 uA | 100 uA |
+| oltrig_trigger_d4 | ff | 44.18 | 89.1 uA | 112 uA |
+| oltrig_trigger_d6 | tt | 92.40 | 89.1 uA | 50.1 uA |
+| oltrig_trigger_d6 | ss | 99.22 | 89.1 uA | 44.7 uA |
+| oltrig_trigger_d6 | ff | 85.21 | 89.1 uA | 50.1 uA |
+| oltrig_trigger_d8 | tt | 143.51 | 89.1 uA | 25.1 uA |
+| oltrig_trigger_d8 | ss | 155.41 | 89.1 uA | 22.4 uA |
+| oltrig_trigger_d8 | ff | 131.95 | 89.1 uA | 28.2 uA |
+<!-- END STRING DROP -->
+
+![String drop against current, Eq. (1) and ngspice](string_drop.png)
+
+For context only, the paper's own string comes from its 0.25 um process. Its trigger circuit uses six diodes, and the mixed-voltage buffer with that circuit leaks 1.1 nA at 25 C with 3.3 V on the pad and a 2.5 V supply (Section III-B). The paper gives no values of V_1, n or beta for its diodes.
+
 ### Current density
 
 In operation the largest DC current of a trigger cell is its pad current at 5.5 V, at most 5.44 uA (4 diodes, ff, 125 C, VDDIO 3.0 V). It enters through 8 Via1 cuts at the anode, and the narrowest metal of the anode-to-trig path is 0.5 um of Metal1. That is 0.68 uA per cut and 0.011 mA/um, against the DC limits of the kit's technology LEF of 0.4 mA per Via1 cut and 1 mA/um on Metal1. The trigger current of an ESD event is a pulse and is not judged against these DC limits. For scale, the 6-diode cell carries at most 102 uA at 8 V with VDDIO at 0 V, which is 15 uA per cut at the 7 Via1 cuts of trig and 0.20 mA/um of Metal1.
