@@ -228,7 +228,7 @@ def notes(units, raised, leakage, results):
         f"so the difference grows with the diode count even where the unit is ideal. At tt, 27 C the smallest difference over the sweep is "
         f"{least} mV for 4, 6 and 8 diodes.",
         "",
-        "The architecture's schematic study expected Eq. (1) within 10 mV while the first diode carries less than about 1 mA. "
+        'The schematic study quoted in "Architecture of the oltrig pad cells" (section Eq. (1) study) found Eq. (1) within 10 mV while the first diode carries less than about 1 mA. '
         "On the extracted strings no run stays within 10 mV from 1 uA to 1 mA.",
     ]
 
@@ -284,6 +284,8 @@ def point_tables(results):
 
 def document(size, units, raised, leakage, results):
     low, high = IDEAL
+    decades = (1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3)
+    require(all(unit.n <= local_n(unit, start) for unit in units.values() for start in decades), "the unit's lowest decade is its most ideal")
     lines = [
         f"Written by `{COMMAND}` from its ngspice runs on the netlists that `signoff extract` writes for the three trigger cells. Do not edit it by hand.",
         "",

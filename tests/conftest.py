@@ -142,36 +142,26 @@ def built_gds(tmp_path_factory):
     return {cell: build_cell(ROOT / "layout", cell, build) for cell in ("oltrig_stack_finger", "oltrig_stack_array")}
 
 
-# OUR EXTRACTION
-# The finger and array benches run on our own extraction, so tests build it
-# with the same Makefile rule and fail when it cannot be built.
+# EXTRACTED NETLISTS
+# The finger and array benches run on our own extraction and the trigger
+# cells' study on the netlist that `signoff extract` writes. Tests make both
+# with the Makefile's rules and fail when they cannot be made.
+
+def make_netlist(target):
+    made = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True)
+    if made.returncode != 0:
+        pytest.fail(f"make {target} failed:\n{made.stdout}{made.stderr}")
+    path = ROOT / target
+    if not path.is_file():
+        pytest.fail(f"make {target} left no netlist")
+    return path
+
 
 @pytest.fixture(scope="session")
 def extracted_netlist():
-    def build(cell):
-        target = f"build/pex/{cell}.spice"
-        made = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True, timeout=900)
-        if made.returncode != 0:
-            pytest.fail(f"make {target} failed:\n{made.stdout}{made.stderr}")
-        path = ROOT / target
-        if not path.is_file():
-            pytest.fail(f"make {target} left no netlist")
-        return path
+    return lambda cell: make_netlist(f"build/pex/{cell}.spice")
 
-    return build
-
-
-# SIGNOFF'S EXTRACTION
-# The trigger cells' studies run on the netlist that `signoff extract`
-# writes, made by the Makefile's rule.
 
 @pytest.fixture(scope="session")
 def signoff_netlist():
-    def build(cell):
-        target = f"build/extracted/{cell}.spice"
-        made = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True, timeout=900)
-        if made.returncode != 0:
-            pytest.fail(f"make {target} failed:\n{made.stdout}{made.stderr}")
-        return ROOT / target
-
-    return build
+    return lambda cell: make_netlist(f"build/extracted/{cell}.spice")

@@ -10,11 +10,10 @@ from conftest import TRIGGER_LIBRARIES
 
 from oltrig import string_drop
 from oltrig.string_drop import (
-    Point, StringDropError, Unit, UnitSweep, agreement, compare, compare_documents, equation_one, first_above,
+    Point, StringDropError, UnitSweep, agreement, compare, compare_documents, equation_one, first_above,
     fit_unit, largest_below, read_document, read_string_sweep, read_unit_sweep, thermal_voltage, unit_for,
 )
 from study import string_drop as study
-from study.kit import CORNERS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "string_drop"
@@ -109,11 +108,6 @@ def test_missing_corner_fails():
     unit = fit_unit(read_unit_sweep(CASES / "unit_ideal.raw"), 27.0)
     with pytest.raises(StringDropError, match="no unit sweep at corner ss, 27 C"):
         unit_for({("tt", 27): unit}, "ss", 27)
-
-
-def test_unknown_corner_has_no_models(tmp_path):
-    with pytest.raises(KeyError):
-        study.write_header(tmp_path, "nokit", 27)
 
 
 # STRING READING

@@ -64,17 +64,18 @@ The machine image provides Magic, Netgen, ngspice, KLayout with its Python modul
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from `bash .ci/run` on a clean clone of 45854f0, held to two cores with `taskset -c 0,1` on an 8-core machine. The sign-off time is the run's time for tests and sign-off less the time pytest reports.
+CI must end within 60 minutes on a 2-core machine. The times below come from `bash .ci/run` on a clean clone of 0afaefa, held to two cores with `taskset -c 0,1` on an 8-core machine. The sign-off time is the run's time for tests and sign-off less the times of pytest and of the study check.
 
 | Stage | Time (s) |
 |---|---|
-| apt and pip install | 26 |
-| layout build, LEF and our extraction | 9 |
-| pytest (layer table, GDS and LEF readers, LEF writer, template measurement, stress checker, benches, turn-on reading, extraction and its match, finger layout checks) | 139 |
-| sign-off, the fault runs included | 286 |
-| whole .ci/run | 460 |
+| apt and pip install | 27 |
+| layout build, LEF and our extraction | 7 |
+| pytest (layer table, GDS and LEF readers, LEF writer, template measurement, stress checker, benches, turn-on reading, Eq. (1) and its study, extraction and its match, finger layout checks) | 178 |
+| Eq. (1) study check | 8 |
+| sign-off, the fault runs included | 271 |
+| whole .ci/run | 491 |
 
-In the sign-off the DC benches of the finger, the array and the three trigger cells take 229 s, the three fault runs 54 s and drc 27 s for all five cells. signoff's three DRC decks, run alone on one GDS at a time on two cores with the GDS files of d88fcbe, took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each). The array holds five fingers and takes about as long, so most of such a run is the decks' own start-up.
+The study check's time is that of `make study-check` run alone twice afterwards on the same clone and cores (7.9 and 8.3 s). In the run the trigger cells' netlists were already made by pytest; `signoff extract` of all three takes 6 s on two cores, and the study's own tests take 20 s of the pytest time. In the sign-off the DC benches of the finger, the array and the three trigger cells take 223 s, the three fault runs 46 s and drc 24 s for all five cells. signoff's three DRC decks, run alone on one GDS at a time on two cores with the GDS files of d88fcbe, took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each). The array holds five fingers and takes about as long, so most of such a run is the decks' own start-up.
 
 ## Repository
 

@@ -38,7 +38,7 @@ Eq. (1) departs from the extracted strings in three ways. The parameters quoted 
 - **Low current at 125 C.** Each N-well leaks to the substrate (the table's last column), and Eq. (1) leaves this out. At 1 nA, tt, 125 C, Eq. (1) leaves 31 pA, 3.05 pA and 301 fA for the last unit of the 4-, 6- and 8-diode strings, less than one unit's well leakage at 1 V. The simulated drop is smaller than Eq. (1) in every 125 C run at 1 nA.
 - **Base above the substrate.** Eq. (1) takes V_1, n and beta from a unit whose base sits at the substrate's potential. In a string the first bases stand volts above the substrate collector, and the model's forward Early voltage, VAF of 100 V, raises beta there (the table's two columns at 1 uA). More current then leaves by the substrate and the later units carry less, so the difference grows with the diode count even where the unit is ideal. At tt, 27 C the smallest difference over the sweep is 1.8, 5.3 and 11.6 mV for 4, 6 and 8 diodes.
 
-The architecture's schematic study expected Eq. (1) within 10 mV while the first diode carries less than about 1 mA. On the extracted strings no run stays within 10 mV from 1 uA to 1 mA.
+The schematic study quoted in "Architecture of the oltrig pad cells" (section Eq. (1) study) found Eq. (1) within 10 mV while the first diode carries less than about 1 mA. On the extracted strings no run stays within 10 mV from 1 uA to 1 mA.
 
 The ranges below are the runs of grid points over which the difference stays within the limit. The plot shows the drops at 27 C.
 
