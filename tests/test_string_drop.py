@@ -19,6 +19,20 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "string_drop"
 
 
+# SWEEP FILES
+# Small sweeps in ngspice's raw format, written from tests/cases by its
+# generator, since raw files are never committed.
+
+@pytest.fixture(scope="module")
+def sweeps(tmp_path_factory):
+    spec = importlib.util.spec_from_file_location("write_sweeps", CASES / "write_sweeps.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    folder = tmp_path_factory.mktemp("sweeps")
+    module.write_all(folder)
+    return folder
+
+
 # EQUATION (1) BY HAND
 # m = 3, V_1 = 0.70 V, n = 1.02, beta = 1.5 at 300.15 K:
 # V_T = 1.380649e-23 * 300.15 / 1.602176634e-19 = 25.8649 mV, ln 2.5 = 0.916291
@@ -70,8 +84,8 @@ def test_equation_one_refuses_bad_input(diodes, v1, n, beta, temp):
 
 # UNIT READING
 
-def test_n_and_beta_from_an_ideal_sweep():
-    unit = fit_unit(read_unit_sweep(CASES / "unit_ideal.raw"), 27.0)
+def test_n_and_beta_from_an_ideal_sweep(sweeps):
+    unit = fit_unit(read_unit_sweep(sweeps / "unit_ideal.raw"), 27.0)
     assert unit.n == pytest.approx(1.05, abs=1e-6)
     assert unit.beta == pytest.approx(2.0, abs=1e-6)
 
@@ -86,26 +100,26 @@ def test_n_and_beta_from_an_ideal_sweep():
         ("string_to_1ma.raw", "lacks v(emitter)"),
     ],
 )
-def test_bad_unit_sweep_fails(name, message):
+def test_bad_unit_sweep_fails(sweeps, name, message):
     with pytest.raises(StringDropError, match=message.replace("(", r"\(").replace(")", r"\)")):
-        fit_unit(read_unit_sweep(CASES / name), 27.0)
+        fit_unit(read_unit_sweep(sweeps / name), 27.0)
 
 
-def test_reverse_biased_unit_fails():
-    sweep = read_unit_sweep(CASES / "unit_ideal.raw")
+def test_reverse_biased_unit_fails(sweeps):
+    sweep = read_unit_sweep(sweeps / "unit_ideal.raw")
     reversed_unit = UnitSweep(sweep.currents, [-value for value in sweep.voltages], sweep.collector, sweep.base)
     with pytest.raises(StringDropError, match="not forward biased"):
         fit_unit(reversed_unit, 27.0)
 
 
-def test_negative_base_current_fails():
-    sweep = read_unit_sweep(CASES / "unit_ideal.raw")
+def test_negative_base_current_fails(sweeps):
+    sweep = read_unit_sweep(sweeps / "unit_ideal.raw")
     with pytest.raises(StringDropError, match="not both positive"):
         string_drop.beta_at(UnitSweep(sweep.currents, sweep.voltages, sweep.collector, [-value for value in sweep.base]), 3e-9)
 
 
-def test_missing_corner_fails():
-    unit = fit_unit(read_unit_sweep(CASES / "unit_ideal.raw"), 27.0)
+def test_missing_corner_fails(sweeps):
+    unit = fit_unit(read_unit_sweep(sweeps / "unit_ideal.raw"), 27.0)
     with pytest.raises(StringDropError, match="no unit sweep at corner ss, 27 C"):
         unit_for({("tt", 27): unit}, "ss", 27)
 
@@ -116,20 +130,20 @@ def test_missing_corner_fails():
     "name, message",
     [("string_no_cathode.raw", "lacks v(xdut.cathode)"), ("unit_garbled.raw", "does not hold exactly 12 points"), ("unit_ideal.raw", "lacks v(anode)"), ("missing.raw", "no ngspice result")],
 )
-def test_bad_string_sweep_fails(name, message):
+def test_bad_string_sweep_fails(sweeps, name, message):
     with pytest.raises(StringDropError, match=message.replace("(", r"\(").replace(")", r"\)")):
-        read_string_sweep(CASES / name)
+        read_string_sweep(sweeps / name)
 
 
-def test_string_sweep_short_of_ten_milliamperes_fails():
-    unit = fit_unit(read_unit_sweep(CASES / "unit_ideal.raw"), 27.0)
-    currents, drops = read_string_sweep(CASES / "string_to_1ma.raw")
+def test_string_sweep_short_of_ten_milliamperes_fails(sweeps):
+    unit = fit_unit(read_unit_sweep(sweeps / "unit_ideal.raw"), 27.0)
+    currents, drops = read_string_sweep(sweeps / "string_to_1ma.raw")
     with pytest.raises(StringDropError, match="never reaches the upper current"):
         compare(4, unit, currents, drops)
 
 
-def test_string_sweep_starting_late_fails():
-    unit = fit_unit(read_unit_sweep(CASES / "unit_ideal.raw"), 27.0)
+def test_string_sweep_starting_late_fails(sweeps):
+    unit = fit_unit(read_unit_sweep(sweeps / "unit_ideal.raw"), 27.0)
     currents = [10 ** (-8.5 + step * 0.5) for step in range(14)]
     with pytest.raises(StringDropError, match="never reaches the lower current"):
         compare(4, unit, currents, [1.0] * len(currents))
