@@ -105,6 +105,14 @@ def test_bad_unit_sweep_fails(sweeps, name, message):
         fit_unit(read_unit_sweep(sweeps / name), 27.0)
 
 
+def test_local_n_over_a_decade(sweeps):
+    sweep = read_unit_sweep(sweeps / "unit_ideal.raw")
+    unit = fit_unit(sweep, 27.0)
+    assert string_drop.local_n(unit, 1e-9) == pytest.approx(1.05, abs=1e-6)
+    with pytest.raises(StringDropError, match="never reaches"):
+        string_drop.local_n(unit, 1e-8 * 1.5)
+
+
 def test_reverse_biased_unit_fails(sweeps):
     sweep = read_unit_sweep(sweeps / "unit_ideal.raw")
     reversed_unit = UnitSweep(sweep.currents, [-value for value in sweep.voltages], sweep.collector, sweep.base)
@@ -227,6 +235,11 @@ def test_unit_figures_match_plain_operating_points(tmp_path, monkeypatch, spice_
     plain_beta = plain_ngspice(header, empty, beta_circuit, "i(vcollector)/i(vbase)")
     assert unit.beta == pytest.approx(plain_beta, rel=1e-3)
     assert 1.0 < unit.n < 1.03
+
+    # The plain deck reads the leakage where it leaves, in the substrate.
+    leakage_circuit = f".option gmin={study.GMIN!r}\nxunit substrate well well pnpMPA {size}\nvwell well 0 dc 1\nvsubstrate substrate 0 dc 0"
+    plain_leakage = plain_ngspice(header, empty, leakage_circuit, "i(vsubstrate)")
+    assert study.leakage_current(raw) == pytest.approx(plain_leakage, rel=0.01)
 
 
 def test_extracted_string_matches_schematic_at_one_microampere(tmp_path, monkeypatch, spice_models, plain_ngspice, signoff_netlist):
