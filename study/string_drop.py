@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 
 from oltrig.spice import SpiceError, run_deck
 from oltrig.string_drop import (
-    HIGHEST, IDEAL, LOWEST, STEPS, STEPS_PER_DECADE, StringDropError, agreement, beta_at, compare,
+    HIGHEST, IDEAL, LOWEST, MATCH, STEPS, STEPS_PER_DECADE, StringDropError, agreement, beta_at, compare,
     compare_documents, first_above, fit_unit, interpolate, largest_below, local_n, read_columns, read_document,
     read_string_sweep, read_unit_sweep, unit_for,
 )
@@ -164,6 +164,7 @@ def run_strings(folder, extracted, units):
 
 # TEXT
 
+# Three figures, so a current within 0.05 % under a unit step reads as that step.
 def current_text(current):
     for scale, unit in ((1e-3, "mA"), (1e-6, "uA"), (1e-9, "nA"), (1e-12, "pA")):
         if current >= scale * 0.9995:
@@ -182,10 +183,6 @@ def ranges_text(runs):
     return "; ".join(f"{current_text(low)} to {current_text(high)}" for low, high in runs)
 
 
-def spread(values, form):
-    return f"{form.format(min(values))} to {form.format(max(values))}"
-
-
 def require(condition, claim):
     if not condition:
         raise StringDropError(f"the note's claim no longer holds, rewrite it: {claim}")
@@ -193,11 +190,11 @@ def require(condition, claim):
 
 def notes(units, raised, leakage, results):
     every = [point for points in results.values() for point in points]
-    require(all(point.difference > 0 for point in every if point.current >= HIGH_CURRENT * 0.9995), "Eq. (1) lies above the simulation from 100 uA up")
+    require(all(point.difference > 0 for point in every if point.current >= HIGH_CURRENT * (1 - MATCH)), "Eq. (1) lies above the simulation from 100 uA up")
     require(all(local_n(unit, 1e-5) > 1.2 * unit.n for unit in units.values()), "n over 10 to 100 uA is a fifth or more above the ideal n")
     require(all(beta_at(unit.sweep, HIGH_CURRENT) < unit.beta for unit in units.values()), "beta falls by 100 uA")
     require(all(raised[key] > beta_at(units[key].sweep, BETA_CURRENT) for key in units), "beta rises with the base raised")
-    mid = [[point for point in points if 1e-6 * 0.9995 <= point.current <= 1e-3 * 1.0005] for points in results.values()]
+    mid = [[point for point in points if 1e-6 * (1 - MATCH) <= point.current <= 1e-3 * (1 + MATCH)] for points in results.values()]
     require(all(any(abs(point.difference) > LIMITS[0] for point in points) for points in mid), "no run stays within 10 mV from 1 uA to 1 mA")
     last = [1e-9 / (units[("tt", 125)].beta + 1) ** (diodes - 1) for diodes in CELLS.values()]
     require(max(last) < min(leakage[(corner, 125)] for corner in CORNERS), "the last unit's current at 1 nA is below one well's leakage")
