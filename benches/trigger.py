@@ -2,17 +2,18 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from oltrig.spice import SpiceError, read_raw, run_deck
+from oltrig.spice import SpiceError
+from oltrig.sweep import SWEEP_STEPS, pad_sweep
+from oltrig.sweep import read_sweep as read_columns
 from oltrig.stress import Point, StressError, check, environment_files, environment_value
 from oltrig.turnon import TurnOnError, crossing, read_design, reference_netlist, value_at
 
 DESIGNS = Path(__file__).with_name("trigger.toml")
 
-# The sweep runs to 12 V in 10 mV steps, so every whole volt is a point of it.
-SWEEP_TOP = 12.0
-SWEEP_STEPS = 1200
 TRIGGER_VOLTS = (6, 7, 8, 9, 10)
 ESD_VOLTS = 8
+PORTS = ("anode", "trig", "iovdd", "iovss")
+SAVED = ("v(anode)", "i(vanode)", "i(vtrig)")
 
 
 @dataclass(frozen=True)
@@ -27,38 +28,16 @@ class Sweep:
 # the trigger current and the rest of the pad current leaves by the substrate.
 
 def sweep(folder, name, header, netlist, cell, iovdd):
-    deck = folder / f"{name}.sp"
-    raw = deck.with_suffix(".raw")
-    raw.unlink(missing_ok=True)
-    step = SWEEP_TOP / SWEEP_STEPS
-    deck.write_text("\n".join([
-        f"{name} sweep of {cell}",
-        f'.include "{Path(header).resolve()}"',
-        f'.include "{Path(netlist).resolve()}"',
-        f"xdut anode trig iovdd iovss {cell}",
-        "vanode anode 0 dc 0",
-        "vtrig trig 0 dc 0",
-        f"viovdd iovdd 0 dc {iovdd!r}",
-        "viovss iovss 0 dc 0",
-        ".control",
-        "set num_threads=1",
-        "set filetype=ascii",
-        f"dc vanode 0 {SWEEP_TOP!r} {step!r}",
-        f"write {raw.name} v(anode) i(vanode) i(vtrig)",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    run_deck(deck, name, "the pad sweep")
-    return read_sweep(raw)
+    voltages = {"anode": 0, "trig": 0, "iovdd": iovdd, "iovss": 0}
+    columns = pad_sweep(folder, name, header, netlist, cell, PORTS, voltages, "anode", SAVED)
+    return as_sweep(columns)
 
 
 def read_sweep(raw):
-    columns = read_raw(raw, "DC transfer characteristic")
-    missing = [name for name in ("v(anode)", "i(vanode)", "i(vtrig)") if name not in columns]
-    if missing:
-        raise SpiceError(f"{raw} lacks {', '.join(missing)}")
-    if len(columns["v(anode)"]) != SWEEP_STEPS + 1:
-        raise SpiceError(f"{raw} holds {len(columns['v(anode)'])} points, not {SWEEP_STEPS + 1}")
+    return as_sweep(read_columns(raw, SAVED))
+
+
+def as_sweep(columns):
     return Sweep(columns["v(anode)"], [-current for current in columns["i(vanode)"]], columns["i(vtrig)"])
 
 
@@ -138,12 +117,15 @@ def main(argv):
     except (StressError, SpiceError, TurnOnError) as error:
         print(f"trigger: {error}", file=sys.stderr)
         return 1
+    report(result, figures)
+    return 0
 
+
+def report(result, figures):
     for line in result.report():
         print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ from pathlib import Path
 
 from oltrig.netlist import NetlistError, read_subcircuit
 from oltrig.spice import SpiceError, read_raw, run_deck
+from oltrig.stress import FLOATING
 
 FREQUENCY = 1e6
 
@@ -21,6 +22,8 @@ def write_deck(path, header, netlist, cell, ports, voltages, node, frequency):
         f"xdut {' '.join(ports)} {cell}",
     ]
     for port in ports:
+        if voltages[port] is FLOATING:
+            continue
         excitation = " ac 1" if port == node else ""
         lines.append(f"v{port} {port} 0 dc {float(voltages[port])!r}{excitation}")
     lines += [
@@ -49,6 +52,8 @@ def pad_capacitance(netlist, cell, header, voltages, folder, node="pad", frequen
         raise CapacitanceError(f"no bias for {', '.join(missing)} of {cell}")
     if node not in ports:
         raise CapacitanceError(f"{node} is not a port of {cell}")
+    if voltages[node] is FLOATING:
+        raise CapacitanceError(f"{node} is left floating, so it cannot be driven")
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -44,6 +44,11 @@ class Device:
     limit: float
 
 
+# A port given FLOATING at a point gets no source there. The bench then reads
+# the voltage that the cell itself sets on it.
+FLOATING = None
+
+
 @dataclass(frozen=True)
 class Point:
     name: str
@@ -191,7 +196,8 @@ def write_deck(path, header, netlist, cell, ports, point):
         f"xdut {' '.join(ports)} {cell}",
     ]
     for port in ports:
-        lines.append(f"v{port} {port} 0 dc {float(point.voltages[port])!r}")
+        if point.voltages[port] is not FLOATING:
+            lines.append(f"v{port} {port} 0 dc {float(point.voltages[port])!r}")
     lines += [
         ".control",
         "set num_threads=1",

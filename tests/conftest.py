@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -67,6 +68,30 @@ def plain_ngspice(tmp_path):
         printed = [line for line in output.stdout.splitlines() if line.strip().startswith(expression)]
         assert len(printed) == 1, output.stdout
         return float(printed[0].split("=")[1])
+
+    return run
+
+
+# PAD CAPACITANCE FROM CHARGE
+# A second simulation of the AC capacitance: the node is stepped by a few mV
+# and the current integrated over a window far shorter than any subthreshold
+# settling, as for the 1 MHz AC run, so both see the same junctions.
+
+@pytest.fixture
+def charged_capacitance(tmp_path):
+    def run(header, netlist, circuit, source, low, high):
+        deck = tmp_path / "charge.sp"
+        deck.write_text(
+            "node charge over a small step\n"
+            f".include {header}\n.include {netlist}\n{circuit}\n"
+            f"v{source} {source} 0 pwl(0 {low} 2n {low} 3n {high})\n"
+            f".control\ntran 10p 20n\nmeas tran charge integ i(v{source}) from=0 to=20n\n.endc\n.end\n"
+        )
+        output = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+        assert output.returncode == 0, output.stdout + output.stderr
+        found = re.findall(r"^charge\s*=\s*(\S+)", output.stdout, re.MULTILINE)
+        assert len(found) == 1, output.stdout
+        return -float(found[0]) / (high - low)
 
     return run
 

@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -42,30 +41,12 @@ def test_currents_against_plain_deck(tmp_path, spice_models, plain_ngspice, extr
 
 
 # PAD CAPACITANCE FROM CHARGE
-# The pad is ramped by 10 mV across VDDIO and the current integrated over the
-# step. The window is far shorter than the stack's subthreshold settling, as
-# for the 1 MHz AC run, so both see the same junctions.
+# The pad is stepped by 10 mV across VDDIO.
 
-def charge_capacitance(folder, header, netlist):
-    low, high = VDDIO - STEP / 2, VDDIO + STEP / 2
-    deck = folder / "charge.sp"
-    deck.write_text(
-        "pad charge over a small step\n"
-        f".include {header}\n.include {netlist}\n"
-        f"xa pad top 0 0 0 0 {CELL}\n"
-        f"vp pad 0 pwl(0 {low} 2n {low} 3n {high})\nvt top 0 {VDDIO}\n"
-        ".control\ntran 10p 20n\nmeas tran charge integ i(vp) from=0 to=20n\n.endc\n.end\n"
-    )
-    output = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    assert output.returncode == 0, output.stdout + output.stderr
-    found = re.findall(r"^charge\s*=\s*(\S+)", output.stdout, re.MULTILINE)
-    assert len(found) == 1, output.stdout
-    return -float(found[0]) / STEP
-
-
-def test_capacitance_against_charge(tmp_path, header, extracted):
+def test_capacitance_against_charge(header, extracted, charged_capacitance, tmp_path):
     _, figures = measure(extracted, header, tmp_path / "bench", VDDIO, VTOL)
-    charged = charge_capacitance(tmp_path, header, extracted)
+    circuit = f"xa pad top 0 0 0 0 {CELL}\nvt top 0 {VDDIO}"
+    charged = charged_capacitance(header, extracted, circuit, "pad", VDDIO - STEP / 2, VDDIO + STEP / 2)
 
     assert charged > 0
     assert figures["pad_cap_ff"] == pytest.approx(charged * 1e15, rel=0.01)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from oltrig.stress import Point, StressError, check, evaluate, read_devices, read_raw
+from oltrig.stress import FLOATING, Point, StressError, check, evaluate, read_devices, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stress"
@@ -188,3 +188,20 @@ def test_top_drain_source_voltage_by_second_simulation(tmp_path, header, plain_n
     second = plain_ngspice(header, SCHEMATIC, circuit, "v(pad)-v(xf.middle_left)")
     assert result.find("XTOP_LEFT", "vds", "pad_tolerance").volts == pytest.approx(second, abs=1e-3)
     assert 2.5 < second < 3.3
+
+
+# FLOATING PORTS
+
+def test_floating_port_is_read_and_not_driven(tmp_path, header):
+    point = Point("case", {"d": 3.0, "g": 2.0, "s": FLOATING, "b": 0.0})
+    result = run(tmp_path, header, CASES / "follower.spice", "follower", point)
+    deck = (tmp_path / "run" / "stress_1.sp").read_text()
+    assert "vd d 0" in deck and "vs s 0" not in deck
+    source = result.values["case"]["v(s)"]
+    assert 0.5 < source < 2.0
+    assert result.find("X1", "vgs", "case").volts == pytest.approx(2.0 - source, abs=1e-9)
+
+
+def test_floating_port_must_still_be_named(tmp_path, header):
+    with pytest.raises(StressError, match="gives no voltage to s"):
+        run(tmp_path, header, CASES / "follower.spice", "follower", Point("case", {"d": 3.0, "g": 2.0, "b": 0.0}))
