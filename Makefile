@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/padcells.toml
 
-CELLS := oltrig_stack_finger oltrig_stack_array oltrig_trigger_d4 oltrig_trigger_d6 oltrig_trigger_d8
+CELLS := oltrig_stack_finger oltrig_stack_array oltrig_trigger_d4 oltrig_trigger_d6 oltrig_trigger_d8 oltrig_pullup
 
 # LEF PIN USE AND DIRECTION
 LEF_oltrig_stack_finger := --class BLOCK --direction gate_top=INPUT --direction gate_bottom=INPUT --use iovss=GROUND
@@ -18,6 +18,7 @@ LEF_TRIGGER := --class BLOCK --direction trig=OUTPUT --use iovdd=POWER --use iov
 LEF_oltrig_trigger_d4 := $(LEF_TRIGGER)
 LEF_oltrig_trigger_d6 := $(LEF_TRIGGER)
 LEF_oltrig_trigger_d8 := $(LEF_TRIGGER)
+LEF_oltrig_pullup := --class BLOCK --direction drive=INPUT --use iovdd=POWER --use iovss=GROUND
 
 GDS := $(CELLS:%=build/gds/%.gds)
 PACKAGE := $(wildcard oltrig/*.py)
@@ -44,7 +45,7 @@ $(VENV)/.done: requirements.txt
 # LAYOUT AND VIEWS
 views: $(GDS) $(LEF) $(PEX)
 
-build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
+build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) template/padring.json
 	@mkdir -p build
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || { tail -20 build/$*.magic.log; exit 1; }
 	test -s $@
@@ -87,8 +88,10 @@ study-check: $(EXTRACTED) $(VENV)/.done
 	$(PYTHON) -m study.string_drop --check
 
 # SIGN-OFF
+# The well-fed bench runs on the trigger's netlist from signoff and takes the
+# pull-up's, also written by `signoff extract`, from build/extracted.
 # signoff exits 0 on SIGNOFF OPEN; the last line is kept so CI shows the verdict.
-signoff: views lvs-extracted
+signoff: views lvs-extracted build/extracted/oltrig_pullup.spice
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }
 	@echo "Pending rows:"; cat signoff/pending

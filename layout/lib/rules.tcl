@@ -18,13 +18,16 @@ array set kit_rules {
     Mn.b    0.21
     Mn.e    0.24
     NW.a    0.62
+    NW.c1   0.62
     NW.d1   0.62
+    NW.e    0.24
     NW.e1   0.62
     NW.f1   0.62
     pSD.d   0.18
     Sal.a   0.42
     Sal.c   0.20
     Sal.e   0.20
+    Slt.c   30.0
     V1.a    0.19
     V1.b    0.22
     V1.c1   0.05

@@ -1,0 +1,84 @@
+import sys
+
+from benches.finger_dc import run_bench
+from oltrig.spice import SpiceError
+from oltrig.stress import FLOATING, Point, StressError, check
+from oltrig.sweep import pad_sweep
+
+CELL = "oltrig_pullup"
+PORTS = ("pad", "drive", "gate", "well", "iovdd", "iovss")
+SOURCE_DROP = 0.4
+
+
+# OPERATING POINTS
+# The gate and the well are left to the cell, so every point reads where the
+# tracking devices put them. drive at VDDIO turns the pull-up off.
+
+def operating_points(vddio, vtol):
+    supplies = {"gate": FLOATING, "well": FLOATING, "iovdd": vddio, "iovss": 0.0}
+    off = {"drive": vddio, **supplies}
+    on = {"drive": 0.0, **supplies}
+    return [
+        Point("off_low", {"pad": 0.0, **off}),
+        Point("off_vddio", {"pad": vddio, **off}),
+        Point("off_tolerance", {"pad": vtol, **off}),
+        Point("on_low", {"pad": 0.0, **on}),
+        Point("on_vddio", {"pad": vddio, **on}),
+        Point("source", {"pad": vddio - SOURCE_DROP, **on}),
+    ]
+
+
+# A pad held above VDDIO from outside while the pull-up is on is contention,
+# not an operating point, so its stress is printed and not bound.
+def contention_point(vddio, vtol):
+    return Point("contention", {"pad": vtol, "drive": 0.0, "gate": FLOATING, "well": FLOATING, "iovdd": vddio, "iovss": 0.0})
+
+
+# FIGURES
+
+def node(values, point, name):
+    key = f"v({name})"
+    if key not in values.get(point, {}):
+        raise StressError(f"point {point} has no voltage {key}")
+    return values[point][key]
+
+
+def pullup_figures(result, vtol):
+    values = result.values
+    pad = node(values, "off_tolerance", "pad")
+    if abs(pad - vtol) > 1e-9:
+        raise StressError(f"the pad is at {pad} V at off_tolerance, not at the tolerance level {vtol} V")
+    return {
+        "stress_ratio": result.ratio,
+        "backflow_na": result.current("off_tolerance", "viovdd") * 1e9,
+        "well_lag_v": pad - node(values, "off_tolerance", "well"),
+        "gate_lag_v": pad - node(values, "off_tolerance", "gate"),
+        "ioh_ma": result.current("source", "vpad") * 1e3,
+    }
+
+
+def measure(netlist, header, folder, vddio, vtol):
+    result = check(netlist, CELL, header, operating_points(vddio, vtol), folder)
+    figures = pullup_figures(result, vtol)
+    contention = check(netlist, CELL, header, [contention_point(vddio, vtol)], folder / "contention")
+    figures["contention_ratio"] = contention.ratio
+
+    # Well and gate against the pad with the pull-up off, for the datasheet.
+    # At ss, -40 C and VDDIO 3.3 V the first point did not converge from the
+    # simulator's own start, so both floating nodes start from VDDIO, where
+    # the cell holds them with the pad at 0 V.
+    off = {**operating_points(vddio, vtol)[0].voltages, "pad": 0.0}
+    start = {"gate": vddio, "well": vddio}
+    try:
+        pad_sweep(folder, "tracking", header, netlist, CELL, PORTS, off, "pad", ("v(pad)", "v(well)", "v(gate)"), nodesets=start)
+    except SpiceError as error:
+        raise StressError(str(error)) from None
+    return result, figures
+
+
+def main():
+    return run_bench("pullup_dc", measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
