@@ -75,8 +75,8 @@ the part, and the part stands on ``signoff/pending``.
      - The rows ``trigger_d4_off_cold``, ``trigger_d4_off_hot`` and the same
        for 6 and 8 diodes, with ``ion`` of 1 uA and 10 uA, and the tests of
        the crossing in ``tests/test_trigger.py``. The ``wellfed_off_*`` rows
-       come with the pull-up, the yields with the Monte Carlo runner of
-       release 3.
+       on bench ``wellfed_d6`` pass. The yields come with the Monte Carlo
+       runner of release 3.
    * - R6
      - Diode strings of 80 um2 units leak far above 10 uA at 125 C and
        5.5 V, because each stage multiplies the N-well leakage by (beta + 1)
@@ -224,7 +224,8 @@ pending list.
        Bench ``trigger_d4`` and the others, rows ``trigger_d4_stress``,
        ``trigger_d6_stress`` and ``trigger_d8_stress``, which pass. The
        bench prints P1's and the series device's largest voltage at 5.5 V as
-       p1_tol_v and series_tol_v. ``wellfed_stress`` comes with the pull-up.
+       p1_tol_v and series_tol_v. ``wellfed_stress`` on bench
+       ``wellfed_d6`` passes.
    * - S3
      - VDD collapses while c2p_en is high and VDDIO stays up. Both inputs of
        a cross-coupled level shifter go low and the latch keeps the enabled

@@ -40,15 +40,16 @@ def ion_of(temp):
     return "1e-05" if temp == 125 else "1e-06"
 
 
-def run_folder(spec, bench, corner, temp, vddio):
-    pattern = f"{corner}_ion_{ion_of(temp)}_temp_{temp}*_vddio_{vddio}"
+def run_folder(spec, bench, corner, temp, vddio, with_ion=True):
+    ion = f"_ion_{ion_of(temp)}" if with_ion else ""
+    pattern = f"{corner}{ion}_temp_{temp}*_vddio_{vddio}"
     found = sorted((spec / bench).glob(pattern))
     if len(found) != 1:
         raise DatasheetError(f"{spec / bench} holds {len(found)} runs matching {pattern}")
     return found[0]
 
 
-def figures(folder):
+def figures(folder, names=tuple(name for name, _, _ in COLUMNS)):
     log = folder / "command.log"
     if not log.is_file():
         raise DatasheetError(f"{log} does not exist")
@@ -57,7 +58,7 @@ def figures(folder):
         match = FIGURE.match(line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))
-    missing = [name for name, _, _ in COLUMNS if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise DatasheetError(f"{log} lacks {', '.join(missing)}")
     return values
@@ -89,12 +90,12 @@ def tables(spec):
     return "\n".join(lines)
 
 
-def replace_block(document, block):
+def replace_block(document, block, begin=BEGIN, end=END):
     text = document.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise DatasheetError(f"{document} must hold one {BEGIN} and one {END}")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise DatasheetError(f"{document} must hold one {begin} and one {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
     document.write_text(head + block + tail)
 
 
@@ -115,11 +116,15 @@ def plot(spec, out):
     axes.set_ylabel("trigger current (A)")
     axes.set_ylim(1e-12, 1e-2)
     axes.set_xlim(0, 12)
-    axes.grid(True, which="major", alpha=0.4)
     axes.legend(fontsize=8, ncol=2)
-    axes.set_title("Trigger current of the extracted cells, signoff run of signoff/padcells.toml, tt, 27 C", fontsize=9)
+    save_plot(figure, axes, "Trigger current of the extracted cells", out, "study/trigger_datasheet.py")
+
+
+def save_plot(figure, axes, title, out, script):
+    axes.grid(True, which="major", alpha=0.4)
+    axes.set_title(f"{title}, signoff run of signoff/padcells.toml, tt, 27 C", fontsize=9)
     figure.tight_layout()
-    figure.savefig(out, dpi=110, metadata={"Software": "study/trigger_datasheet.py"})
+    figure.savefig(out, dpi=110, metadata={"Software": script})
 
 
 def main(argv):

@@ -307,3 +307,144 @@ For context only, the paper's own string comes from its 0.25 um process. Its tri
 ### Current density
 
 In operation the largest DC current of a trigger cell is its pad current at 5.5 V, at most 5.44 uA (4 diodes, ff, 125 C, VDDIO 3.0 V). It enters through 8 Via1 cuts at the anode, and the narrowest metal of the anode-to-trig path is 0.5 um of Metal1. That is 0.68 uA per cut and 0.011 mA/um, against the DC limits of the kit's technology LEF of 0.4 mA per Via1 cut and 1 mA/um on Metal1. The trigger current of an ESD event is a pulse and is not judged against these DC limits. For scale, the 6-diode cell carries at most 102 uA at 8 V with VDDIO at 0 V, which is 15 uA per cut at the 7 Via1 cuts of trig and 0.20 mA/um of Metal1.
+
+## Pull-up
+
+oltrig_pullup is the pad's pull-up with its N-well self-bias and gate tracking, after Pelgrom and Dijkmans ("A 3/5 V compatible I/O buffer", IEEE JSSC, 1995). An HV pMOS of 80/0.5 um pulls the pad to iovdd. Its bulk is a floating well. With the pad below VDDIO the well is held at iovdd through XWELL_SUPPLY, and once the pad rises above VDDIO by a threshold XWELL_PAD ties the well to the pad. XTRACK then pulls the pull-up's gate to the pad, so the pull-up stays off and no pMOS junction or channel conducts from the pad to iovdd. The predriver drives the gate through a pass gate. Its nMOS passes a low drive at any pad voltage. Its pMOS passes a high drive while the pad is low and opens once the pad approaches VDDIO, so a gate that tracks the pad is never pulled back to the drive.
+
+The cell is 80.00 x 56.24 um and fills the pad-side N-well band of the pad-ring template (y 5.38 to 61.62 in the pad). Its N-well, N+ tap and Metal1 meet both side edges at the template's heights and carry iovdd, so a neighbouring kit cell's band joins them. The floating well sits in a hole of that iovdd well inside a closed P+ ring on iovss, which also holds the pass nMOS. The two wells stand 2.04 um apart.
+
+| Port | Layer | Direction | Function |
+|---|---|---|---|
+| pad | Metal2 | inout | the pull-up drains, by a 4 um trunk at the bottom edge |
+| drive | Metal2 | input | the predriver's pull-up drive, low to turn the pull-up on, at the top edge |
+| gate | Metal2 | inout | the pull-up gate, for the benches, at the top edge |
+| well | Metal2 | inout | the floating well, for the benches and the well-fed trigger, at the top edge |
+| iovdd | Metal1 | power | the tap band and the pull-up sources |
+| iovss | Metal2 | ground | the P+ ring, by a strip on its left side that the pad's iovss bus can reach with Via2 |
+
+| Device | Model | Size (um) | Connection |
+|---|---|---|---|
+| XPULLUP1 to XPULLUP8 | sg13_hv_pmos | 8 x 10 / 0.5 | pad to iovdd, gate on gate, bulk on well |
+| XWELL_SUPPLY | sg13_hv_pmos | 2 / 0.5 | iovdd to well, gate on pad |
+| XWELL_PAD | sg13_hv_pmos | 2 / 0.5 | pad to well, gate on iovdd |
+| XTRACK | sg13_hv_pmos | 4 / 0.5 | pad to gate, gate on iovdd |
+| XPASS_P | sg13_hv_pmos | 4 / 0.5 | drive to gate, gate on pad |
+| XPASS_N | sg13_hv_nmos | 4 / 0.6 | drive to gate, gate on iovdd, body on iovss |
+
+One 10 um finger sources 61 uA per um at VDDIO - 0.4 V (tt, 27 C, VDDIO 3.3 V, gate at 0 V), so 80 um gives the 4 mA drive class with margin for the corners and the wiring.
+
+The drive must stay high, with the pull-up off, while the pad is held above VDDIO from outside. A low drive then pulls the gate down against XTRACK and puts up to the full pad voltage across XPASS_P's oxide. That case is contention and not an operating point, and the pad's predriver holds the drive off until the pad has come down (the turnaround of the pad).
+
+### Figures
+
+The bench (benches/pullup_dc.py) runs on the netlist that `signoff extract` writes, with gate and well left to the cell at every point.
+
+| Point | pad | drive |
+|---|---|---|
+| off_low | 0 | VDDIO |
+| off_vddio | VDDIO | VDDIO |
+| off_tolerance | 5.5 V | VDDIO |
+| on_low | 0 | 0 |
+| on_vddio | VDDIO | 0 |
+| source | VDDIO - 0.4 V | 0 |
+
+| Figure | Definition |
+|---|---|
+| stress_ratio | largest device voltage over its rating at the six points |
+| backflow_na | current from the pad into iovdd at off_tolerance, positive into iovdd |
+| well_lag_v | pad less well at off_tolerance |
+| gate_lag_v | pad less gate at off_tolerance |
+| ioh_ma | pad current sourced at the source point |
+| contention_ratio | largest device voltage over its rating with the drive low and the pad held at 5.5 V, printed and not bound |
+
+The bench also sweeps the pad from 0 to 12 V with the drive high and keeps the well and gate voltages for the plot below.
+
+Magic extracts no diode for the floating well's junction to the substrate, so well_lag_v leaves out the well's own leakage. By hand, from the pnpMPA base well's leakage in the Eq. (1) study (at most 173 pA at 1 V and 125 C for 8.5 um2), the 232 um2 floating well leaks about 5 nA at 125 C. XWELL_PAD, on with 2.2 V or more across its gate, drops well under 1 mV at that current.
+
+### Results
+
+Every figure below comes from `signoff run signoff/padcells.toml` on the tree of this change, with the runs in build/signoff/padcells/spec, at the three corners and every combination of -40, 27 and 125 C with VDDIO 3.0 and 3.3 V. Every pullup_* row is met.
+
+- stress_ratio is 1.000 at VDDIO 3.3 V, from the pull-up and the devices whose gates sit at VDDIO over a pad at 0 V, as in the trigger cells. With the pad at 5.5 V the largest device voltage is 2.50 V, the pad less VDDIO at 3.0 V.
+- The backflow at the tolerance level is at most 5.9 nA (ff, 125 C, VDDIO 3.0 V), against the hot limit of 10 uA, and under 0.03 nA at 27 C and below.
+- The well and the gate follow the pad within 3 uV at 5.5 V. Both lags leave out the well's junction to the substrate, as stated above.
+- The pull-up sources 4.91 mA at VDDIO - 0.4 V (tt, 27 C, VDDIO 3.3 V), against the drive row's 4 mA. Over the corners it gives 3.09 mA (ss, 125 C, VDDIO 3.0 V) to 6.68 mA (ff, -40 C, VDDIO 3.3 V). Only the typical corner is bound, as for the kit's own I/O cells.
+- With the drive low against a pad held at 5.5 V, XPASS_P's gate oxide sees the full 5.5 V (contention 1.667 at every corner). The pad must never drive the pull-up on in that state.
+
+The plot shows the well and the gate against the pad with the drive high, from the bench's sweep at tt, 27 C and VDDIO 3.3 V in the same run (`python3 -m study.pullup_datasheet`). Both sit at VDDIO while the pad is below it and follow the pad above it.
+
+![Well and gate of the pull-up against pad voltage](pullup_tracking.png)
+
+<!-- BEGIN PULLUP TABLE -->
+Written by `python3 -m study.pullup_datasheet` from the runs in `build/signoff/padcells/spec`.
+
+| Corner | Temp (C) | VDDIO (V) | stress_ratio | backflow (nA) | well lag (uV) | gate lag (uV) | ioh (mA) | contention |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 3.0 | 0.909 | 0.0000493 | 0.0000825 | -0.000866 | 5.15 | 1.667 |
+| tt | -40 | 3.3 | 1.000 | 0.0000267 | -0.000104 | -0.00260 | 5.61 | 1.667 |
+| tt | 27 | 3.0 | 0.909 | 0.00354 | 0.00158 | 0.000582 | 4.50 | 1.667 |
+| tt | 27 | 3.3 | 1.000 | 0.00322 | 0.000809 | 0.000643 | 4.91 | 1.667 |
+| tt | 125 | 3.0 | 0.909 | 2.43 | 2.23 | 0.222 | 3.74 | 1.667 |
+| tt | 125 | 3.3 | 1.000 | 2.35 | 2.26 | 0.244 | 4.09 | 1.667 |
+| ss | -40 | 3.0 | 0.909 | 0.0000231 | 0.00000869 | 0.0000786 | 4.17 | 1.667 |
+| ss | -40 | 3.3 | 1.000 | 0.0000203 | 0.00000736 | 0.000176 | 4.42 | 1.667 |
+| ss | 27 | 3.0 | 0.909 | 0.000911 | 0.000299 | -0.00111 | 3.67 | 1.667 |
+| ss | 27 | 3.3 | 1.000 | 0.000883 | 0.000295 | -0.0447 | 3.91 | 1.667 |
+| ss | 125 | 3.0 | 0.909 | 1.17 | 2.27 | 0.103 | 3.09 | 1.667 |
+| ss | 125 | 3.3 | 1.000 | 1.11 | 2.28 | 0.111 | 3.30 | 1.667 |
+| ff | -40 | 3.0 | 0.909 | 0.00279 | 0.00731 | -0.00140 | 6.08 | 1.667 |
+| ff | -40 | 3.3 | 1.000 | 0.000916 | 0.00249 | 0.0000646 | 6.68 | 1.667 |
+| ff | 27 | 3.0 | 0.909 | 0.0233 | 0.0351 | 0.00113 | 5.26 | 1.667 |
+| ff | 27 | 3.3 | 1.000 | 0.0163 | 0.0162 | 0.00125 | 5.79 | 1.667 |
+| ff | 125 | 3.0 | 0.909 | 5.89 | 2.70 | 0.522 | 4.33 | 1.667 |
+| ff | 125 | 3.3 | 1.000 | 5.71 | 2.68 | 0.578 | 4.76 | 1.667 |
+<!-- END PULLUP TABLE -->
+
+### Current density
+
+This is a hand calculation at the largest source current of the run, 6.68 mA (ff, -40 C, VDDIO 3.3 V). We read the widths and cut counts from the built GDS with a short KLayout session. The limits are the DC averages of the kit's technology LEF.
+
+| Path | Width (um) or cuts | Current (mA) | Density | Limit |
+|---|---|---|---|---|
+| source or drain strip between two fingers, Metal2 | 1.2 | 1.67 | 1.39 mA/um | 2 mA/um |
+| the same strip, Via1 | 46 cuts | 1.67 | 0.036 mA per cut | 0.4 mA per cut |
+| pad bar, Metal2, at the middle drain | 4.0 | 3.34 | 0.84 mA/um | 2 mA/um |
+| pad trunk to the bottom edge, Metal2 | 4.0 | 6.68 | 1.67 mA/um | 2 mA/um |
+| iovdd bus onto the tap band, Via1 | 182 cuts | 6.68 | 0.037 mA per cut | 0.4 mA per cut |
+| tap band Metal1 above the hole, towards each side edge | 14.7 | 3.34 | 0.23 mA/um | 1 mA/um |
+
+The pad trunk comes closest, at 84 % of the limit. The pull-up's drain current in a short to iovss is larger, but it lasts only as long as the fault, and the limits are averages.
+
+## Well-fed trigger
+
+In the paper's modified connection the trigger string takes its anode from the pull-up's floating well instead of the pad. The pad reaches the well through XWELL_PAD in normal operation and through the pull-up's drain-to-well junction in an ESD event, so the string adds no capacitance of its own to the pad. The bench wellfed_d6 (benches/wellfed.py) joins the netlists that `signoff extract` writes for oltrig_pullup and oltrig_trigger_d6 into one cell (oltrig/combine.py), with the drive high and the well and gate left to the cell. It measures von_v, leak_na and stress_ratio as the trigger bench does, and the pad capacitance at VDDIO / 2 once with the anode on the well and once on the pad. peak_na is the largest pad current of the sweep up to 5.5 V.
+
+The well-fed trigger meets every wellfed_* row and our own wellfed_stress row. Its turn-on lies 1 to 40 mV above the pad-fed trigger's, because XWELL_PAD drops only microvolts to a few millivolts at the string's current. Taking the anode off the pad lowers the pad capacitance by 3.6 to 3.9 fF at -40 and 27 C, the string's own junction and wiring, and by up to 28.5 fF at 125 C, where the pad-fed string conducts its hot leakage and adds diffusion capacitance.
+
+At 125 C the pad current of the well-fed trigger has a peak just above VDDIO, where the well's supply passes from XWELL_SUPPLY to XWELL_PAD and the string's hot leakage is drawn from the pad through the pull-up's drain junction. It reaches 2.1 uA (ff, VDDIO 3.3 V), under the 10 uA of the hot rows, and falls back to the leakage at 5.5 V. A current level of 1 uA would be crossed twice there, so our stress row runs at the hot level of 10 uA at every temperature.
+
+<!-- BEGIN WELLFED TABLE -->
+Written by `python3 -m study.pullup_datasheet` from the runs in `build/signoff/padcells/spec`.
+
+| Corner | Temp (C) | VDDIO (V) | von (V) | leak (nA) | peak (nA) | well lag (uV) | pad cap (fF) | pad-fed cap (fF) | stress_ratio | pad-fed von (V) | pad-fed leak (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 3.0 | 8.53 | 0.201 | 0.201 | 0.600 | 72.2 | 75.8 | 0.909 | 8.53 | 0.201 |
+| tt | -40 | 3.3 | 8.83 | 0.201 | 0.210 | 0.673 | 71.7 | 75.3 | 1.000 | 8.83 | 0.201 |
+| tt | 27 | 3.0 | 7.59 | 0.965 | 1.14 | 3.32 | 72.5 | 76.2 | 0.909 | 7.59 | 0.961 |
+| tt | 27 | 3.3 | 7.89 | 0.964 | 1.61 | 3.72 | 71.9 | 75.7 | 1.000 | 7.88 | 0.961 |
+| tt | 125 | 3.0 | 6.61 | 344 | 636 | 1433 | 73.1 | 87.8 | 0.909 | 6.58 | 341 |
+| tt | 125 | 3.3 | 6.91 | 326 | 671 | 1523 | 72.5 | 92.2 | 1.000 | 6.88 | 324 |
+| ss | -40 | 3.0 | 8.64 | 0.139 | 0.139 | 0.506 | 73.7 | 77.5 | 0.909 | 8.64 | 0.139 |
+| ss | -40 | 3.3 | 8.94 | 0.139 | 0.139 | 0.553 | 73.2 | 76.9 | 1.000 | 8.93 | 0.139 |
+| ss | 27 | 3.0 | 7.73 | 0.510 | 0.538 | 2.12 | 74.1 | 77.9 | 0.909 | 7.73 | 0.509 |
+| ss | 27 | 3.3 | 8.03 | 0.510 | 0.708 | 2.32 | 73.5 | 77.3 | 1.000 | 8.03 | 0.509 |
+| ss | 125 | 3.0 | 6.84 | 122 | 185 | 607 | 74.7 | 85.6 | 0.909 | 6.80 | 121 |
+| ss | 125 | 3.3 | 7.14 | 106 | 190 | 579 | 74.1 | 86.5 | 1.000 | 7.10 | 105 |
+| ff | -40 | 3.0 | 8.43 | 0.290 | 0.290 | 0.734 | 70.6 | 74.2 | 0.909 | 8.43 | 0.287 |
+| ff | -40 | 3.3 | 8.73 | 0.288 | 0.362 | 0.826 | 70.2 | 73.7 | 1.000 | 8.73 | 0.287 |
+| ff | 27 | 3.0 | 7.45 | 1.75 | 1.91 | 5.14 | 70.9 | 74.6 | 0.909 | 7.45 | 1.73 |
+| ff | 27 | 3.3 | 7.75 | 1.75 | 2.90 | 5.81 | 70.4 | 74.1 | 1.000 | 7.75 | 1.73 |
+| ff | 125 | 3.0 | 6.40 | 886 | 1679 | 3199 | 71.6 | 90.4 | 0.909 | 6.38 | 880 |
+| ff | 125 | 3.3 | 6.70 | 866 | 2143 | 3536 | 71.0 | 99.5 | 1.000 | 6.67 | 861 |
+<!-- END WELLFED TABLE -->
