@@ -15,10 +15,11 @@ PULLUP = "oltrig_pullup"
 PORTS = ("pad", "drive", "gate", "well", "iovdd", "trig", "iovss")
 SAVED = ("v(pad)", "i(vpad)", "v(well)")
 
-# ngspice stops once a node moves by less than reltol of its voltage, which is
-# 8 mV at 8 V and lets the string's base nodes carry errors that scale the
-# collector currents by tens of percent between neighbouring sweep points. A
-# 1 nV absolute tolerance gave smooth sweeps that match the trigger cell alone.
+# With ngspice's default tolerances the substrate current of the joined cells
+# alternated by about 25 % between neighbouring sweep points (ss, -40 C, VDDIO
+# 3.3 V), and the pad current crossed 1 uA twice. A 1 nV absolute voltage
+# tolerance gave smooth sweeps at every corner, and at that corner a pad-fed
+# sweep within 11 pA of the trigger cell's own.
 OPTIONS = ("option vntol=1e-9",)
 
 # The sweep and the operating point at the tolerance level are solved apart,
