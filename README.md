@@ -67,18 +67,18 @@ The machine image provides Magic, Netgen, ngspice, KLayout with its Python modul
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from `bash .ci/run` on a clean clone of 0afaefa, held to two cores with `taskset -c 0,1` on an 8-core machine. The sign-off time is the run's time for tests and sign-off less the times of pytest and of the study check.
+CI must end within 60 minutes on a 2-core machine. The times below come from `bash .ci/run` on a clean clone of a556969, held to two cores with `taskset -c 0,1` on an 8-core machine. The sign-off time is the run's time for tests and sign-off less the times of pytest and of the study check.
 
 | Stage | Time (s) |
 |---|---|
-| apt and pip install | 27 |
-| layout build, LEF and our extraction | 7 |
-| pytest (layer table, GDS and LEF readers, LEF writer, template measurement, stress checker, benches, turn-on reading, Eq. (1) and its study, extraction and its match, finger layout checks) | 178 |
+| apt and pip install | 28 |
+| layout build, LEF and our extraction | 9 |
+| pytest (layer table, GDS and LEF readers, LEF writer, template measurement, stress checker, pad sweep, joining of cells, benches, turn-on reading, Eq. (1) and its study, extraction and its match, finger layout checks, datasheet generators) | 181 |
 | Eq. (1) study check | 8 |
-| sign-off, the fault runs included | 271 |
-| whole .ci/run | 491 |
+| sign-off, the fault runs included | 337 |
+| whole .ci/run | 563 |
 
-The study check's time is that of `make study-check` run alone twice afterwards on the same clone and cores (7.9 and 8.3 s). In the run the trigger cells' netlists were already made by pytest; `signoff extract` of all three takes 6 s on two cores, and the study's own tests take 20 s of the pytest time. In the sign-off the DC benches of the finger, the array and the three trigger cells take 223 s, the three fault runs 46 s and drc 24 s for all five cells. signoff's three DRC decks, run alone on one GDS at a time on two cores with the GDS files of d88fcbe, took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each). The array holds five fingers and takes about as long, so most of such a run is the decks' own start-up.
+The study check's time is that of `make study-check` run alone afterwards on the same clone and cores (7.5 s). In the sign-off, signoff's logic check, which runs the DC benches, took 248 s, the three fault runs 45 s and drc 30 s for all six cells. Run alone with `signoff sim` on the same clone and cores, the pull-up's bench took 37 s for its 19 runs and the well-fed bench 47 s for its 30 runs, each with its netlist extraction. The earlier runs of this table (on 0afaefa) gave 223 s for the benches of the finger, the array and the trigger cells. signoff's three DRC decks, run alone on one GDS at a time on two cores with the GDS files of d88fcbe, took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each), so most of such a run is the decks' own start-up.
 
 ## Repository
 
