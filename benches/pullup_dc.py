@@ -14,10 +14,13 @@ SOURCE_DROP = 0.4
 # The gate and the well are left to the cell, so every point reads where the
 # tracking devices put them. drive at VDDIO turns the pull-up off.
 
+def supplies(vddio):
+    return {"gate": FLOATING, "well": FLOATING, "iovdd": vddio, "iovss": 0.0}
+
+
 def operating_points(vddio, vtol):
-    supplies = {"gate": FLOATING, "well": FLOATING, "iovdd": vddio, "iovss": 0.0}
-    off = {"drive": vddio, **supplies}
-    on = {"drive": 0.0, **supplies}
+    off = {"drive": vddio, **supplies(vddio)}
+    on = {"drive": 0.0, **supplies(vddio)}
     return [
         Point("off_low", {"pad": 0.0, **off}),
         Point("off_vddio", {"pad": vddio, **off}),
@@ -31,7 +34,7 @@ def operating_points(vddio, vtol):
 # A pad held above VDDIO from outside while the pull-up is on is contention,
 # not an operating point, so its stress is printed and not bound.
 def contention_point(vddio, vtol):
-    return Point("contention", {"pad": vtol, "drive": 0.0, "gate": FLOATING, "well": FLOATING, "iovdd": vddio, "iovss": 0.0})
+    return Point("contention", {"pad": vtol, "drive": 0.0, **supplies(vddio)})
 
 
 # FIGURES
@@ -67,17 +70,14 @@ def measure(netlist, header, folder, vddio, vtol):
     # At ss, -40 C and VDDIO 3.3 V the first point did not converge from the
     # simulator's own start, so both floating nodes start from VDDIO, where
     # the cell holds them with the pad at 0 V.
-    off = {**operating_points(vddio, vtol)[0].voltages, "pad": 0.0}
+    off = {"pad": 0.0, "drive": vddio, **supplies(vddio)}
     start = {"gate": vddio, "well": vddio}
-    try:
-        pad_sweep(folder, "tracking", header, netlist, CELL, PORTS, off, "pad", ("v(pad)", "v(well)", "v(gate)"), nodesets=start)
-    except SpiceError as error:
-        raise StressError(str(error)) from None
+    pad_sweep(folder, "tracking", header, netlist, CELL, PORTS, off, "pad", ("v(pad)", "v(well)", "v(gate)"), nodesets=start)
     return result, figures
 
 
 def main():
-    return run_bench("pullup_dc", measure)
+    return run_bench("pullup_dc", measure, (StressError, SpiceError))
 
 
 if __name__ == "__main__":

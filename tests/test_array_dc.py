@@ -92,3 +92,19 @@ def test_bad_environment_fails(tmp_path, run_bench, extracted, changes, header, 
     assert len(result.stderr.strip().splitlines()) == 1
     assert "Traceback" not in result.stderr
     assert "stress_ratio" not in result.stdout
+
+
+# FLOATING PORTS
+
+def test_floating_port_gets_no_source(tmp_path, header, extracted):
+    bias = {"pad": VDDIO, "gate_top": VDDIO, "gate_bottom": 0.0, "gate_esd": 0.0, "trig": None, "iovss": 0.0}
+    assert pad_capacitance(extracted, CELL, header, bias, tmp_path / "run") > 0
+    deck = (tmp_path / "run" / "capacitance_pad.sp").read_text().splitlines()
+    assert not any(line.startswith("vtrig ") for line in deck)
+    assert any(line.startswith("vgate_esd ") for line in deck)
+
+
+def test_floating_node_cannot_be_driven(tmp_path, header, extracted):
+    bias = {"pad": None, "gate_top": VDDIO, "gate_bottom": 0.0, "gate_esd": 0.0, "trig": 0.0, "iovss": 0.0}
+    with pytest.raises(CapacitanceError, match="pad is left floating"):
+        pad_capacitance(extracted, CELL, header, bias, tmp_path / "run")
