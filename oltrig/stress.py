@@ -1,3 +1,4 @@
+import math
 import os
 from dataclasses import dataclass
 from decimal import Decimal
@@ -20,7 +21,6 @@ THIN_OXIDE = {"sg13_lv_nmos", "sg13_lv_pmos"}
 THICK_OXIDE = {"sg13_hv_nmos": Decimal("0.6e-6"), "sg13_hv_pmos": Decimal("0.5e-6")}
 THIN_LIMIT = 1.65
 THICK_LIMIT = 3.3
-PAIRS = ("vgs", "vgd", "vds")
 
 # Kit devices with no gate oxide to rate. An unknown model is an error, so a
 # MOS of another name can never pass unchecked.
@@ -55,12 +55,25 @@ class Point:
     voltages: dict
 
 
+# A transient run drives each port from ngspice source text (a number is a
+# DC level) or leaves it FLOATING. Its elements are further deck lines, such
+# as a series resistor to a port or a junction that the netlist lacks.
+@dataclass(frozen=True)
+class Transient:
+    name: str
+    sources: dict
+    stop: float
+    step: float
+    elements: tuple = ()
+
+
 @dataclass(frozen=True)
 class Stress:
     device: Device
     pair: str
     volts: float
     point: str
+    time: float = None
 
     @property
     def ratio(self):
@@ -68,10 +81,11 @@ class Stress:
 
     def describe(self):
         device = self.device
+        instant = "" if self.time is None else f", t {self.time * 1e6:.4f} us"
         return (
             f"{device.name} ({device.model}, L {micrometres(device.length)} um) "
             f"{self.pair.upper()} {self.volts:.4f} V of {device.limit} V, ratio {self.ratio:.4f}, "
-            f"at {self.point}"
+            f"at {self.point}{instant}"
         )
 
 
@@ -104,6 +118,24 @@ class Result:
         if key not in values:
             raise StressError(f"point {point} has no current {key}")
         return values[key]
+
+    # Linear between the two time points round the instant, for a transient.
+    def sample(self, run, name, time):
+        columns = self.values.get(run)
+        if columns is None or "time" not in columns:
+            raise StressError(f"{run} is not a transient run of this result")
+        if name not in columns:
+            raise StressError(f"run {run} has no vector {name}")
+        times = columns["time"]
+        if not times[0] <= time <= times[-1]:
+            raise StressError(f"run {run} holds no value of {name} at {time} s")
+        for index in range(1, len(times)):
+            if times[index] >= time:
+                start, end = times[index - 1], times[index]
+                weight = 0.0 if end == start else (time - start) / (end - start)
+                values = columns[name]
+                return values[index - 1] + weight * (values[index] - values[index - 1])
+        return columns[name][-1]
 
     def report(self):
         lines = []
@@ -181,7 +213,7 @@ def read_devices(netlist, cell):
 
 # SIMULATION
 
-def write_deck(path, header, netlist, cell, ports, point):
+def write_deck(path, header, netlist, cell, ports, point, elements=()):
     missing = [port for port in ports if port not in point.voltages]
     unknown = [node for node in point.voltages if node not in ports]
     if missing:
@@ -198,6 +230,7 @@ def write_deck(path, header, netlist, cell, ports, point):
     for port in ports:
         if point.voltages[port] is not FLOATING:
             lines.append(f"v{port} {port} 0 dc {float(point.voltages[port])!r}")
+    lines += list(elements)
     lines += [
         ".control",
         "set num_threads=1",
@@ -210,11 +243,11 @@ def write_deck(path, header, netlist, cell, ports, point):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_point(folder, header, netlist, cell, ports, point, index):
+def run_point(folder, header, netlist, cell, ports, point, index, elements=()):
     deck = folder / f"stress_{index}.sp"
     raw = deck.with_suffix(".raw")
     raw.unlink(missing_ok=True)
-    write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, point)
+    write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, point, elements)
     try:
         run_deck(deck, point.name, "the operating point")
     except SpiceError as error:
@@ -245,38 +278,144 @@ def node_voltage(values, node, ports, point, device):
 
 # Magic lists the drain and source of a symmetric device either way round, so
 # a log line may name as VGS what the schematic calls VGD. Both are checked.
+def terminal_pairs(values, device, ports, point):
+    gate = node_voltage(values, device.gate, ports, point, device.name)
+    drain = node_voltage(values, device.drain, ports, point, device.name)
+    source = node_voltage(values, device.source, ports, point, device.name)
+    return {"vgs": (gate, source), "vgd": (gate, drain), "vds": (drain, source)}
+
+
 def evaluate(devices, ports, results):
     ports = {port.lower() for port in ports}
     stresses = []
     for point, values in results.items():
         for device in devices:
-            gate = node_voltage(values, device.gate, ports, point, device.name)
-            drain = node_voltage(values, device.drain, ports, point, device.name)
-            source = node_voltage(values, device.source, ports, point, device.name)
-            pairs = {"vgs": gate - source, "vgd": gate - drain, "vds": drain - source}
-            for pair in PAIRS:
-                stresses.append(Stress(device, pair, abs(pairs[pair]), point))
+            for pair, (first, second) in terminal_pairs(values, device, ports, point).items():
+                stresses.append(Stress(device, pair, abs(first - second), point))
     if not stresses:
         raise StressError("nothing to check")
     return Result(tuple(stresses), dict(results))
 
 
-def check(netlist, cell, header, points, folder):
-    if not points:
-        raise StressError("no operating point")
-    names = [point.name for point in points]
+def prepare(netlist, cell, header, items, folder, kind):
+    if not items:
+        raise StressError(f"no {kind}")
+    names = [item.name for item in items]
     if len(set(names)) != len(names):
-        raise StressError(f"operating points repeat a name: {', '.join(names)}")
+        raise StressError(f"{kind}s repeat a name: {', '.join(names)}")
     if not Path(header).is_file():
         raise StressError(f"model header {header} does not exist")
-
     ports, devices = read_devices(netlist, cell)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    return ports, devices, folder
+
+
+def check(netlist, cell, header, points, folder, elements=()):
+    ports, devices, folder = prepare(netlist, cell, header, points, folder, "operating point")
     results = {}
     for index, point in enumerate(points, start=1):
-        results[point.name] = run_point(folder, header, netlist, cell, ports, point, index)
+        results[point.name] = run_point(folder, header, netlist, cell, ports, point, index, elements)
     return evaluate(devices, ports, results)
+
+
+# TRANSIENT RUNS
+# Gear integration, because the trapezoidal rule rings on stiff nodes and
+# such ringing would read as a voltage peak. The step is also the largest
+# step, so a run holds at least stop / step points.
+
+def write_transient_deck(path, header, netlist, cell, ports, run, options=()):
+    missing = [port for port in ports if port not in run.sources]
+    unknown = [node for node in run.sources if node not in ports]
+    if missing:
+        raise StressError(f"run {run.name} gives no source to {', '.join(missing)}")
+    if unknown:
+        raise StressError(f"run {run.name} drives {', '.join(unknown)}, not ports of {cell}")
+    if not (run.step > 0 and run.stop > run.step):
+        raise StressError(f"run {run.name} has step {run.step} s and stop {run.stop} s")
+
+    lines = [
+        f"stress check of {cell} over {run.name}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"xdut {' '.join(ports)} {cell}",
+    ]
+    for port in ports:
+        source = run.sources[port]
+        if source is FLOATING:
+            continue
+        if isinstance(source, (int, float)):
+            source = f"dc {float(source)!r}"
+        lines.append(f"v{port} {port} 0 {source}")
+    lines += list(run.elements)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "option method=gear",
+        *options,
+        f"tran {run.step!r} {run.stop!r} 0 {run.step!r}",
+        f"write {path.with_suffix('.raw').name}",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_transient(path, run):
+    try:
+        columns = read_columns(path, "Transient Analysis")
+    except SpiceError as error:
+        raise StressError(str(error)) from None
+    times = columns.get("time")
+    if not times:
+        raise StressError(f"{path} holds no time vector")
+    for name, values in columns.items():
+        bad = next((value for value in values if not math.isfinite(value)), None)
+        if bad is not None:
+            raise StressError(f"{path}: {name} holds {bad}, not a finite number")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise StressError(f"{path}: time does not rise at every point")
+    if times[0] != 0.0 or times[-1] < run.stop * (1 - 1e-9):
+        raise StressError(f"run {run.name} covers {times[0]} to {times[-1]} s, not 0 to {run.stop} s")
+    return columns
+
+
+def run_transient(folder, header, netlist, cell, ports, run, index, options=()):
+    deck = folder / f"transient_{index}.sp"
+    raw = deck.with_suffix(".raw")
+    raw.unlink(missing_ok=True)
+    write_transient_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, run, options)
+    try:
+        run_deck(deck, run.name, "the transient")
+    except SpiceError as error:
+        raise StressError(str(error)) from None
+    return read_transient(raw, run)
+
+
+# Each device's largest voltage of each pair over the run, with its instant.
+# A node tied to ground reads as a constant, not as a waveform.
+def evaluate_transient(devices, ports, results):
+    ports = {port.lower() for port in ports}
+    stresses = []
+    for run, columns in results.items():
+        times = columns["time"]
+        for device in devices:
+            for pair, levels in terminal_pairs(columns, device, ports, run).items():
+                first, second = (level if isinstance(level, list) else [level] * len(times) for level in levels)
+                index, volts = max(enumerate(abs(a - b) for a, b in zip(first, second)), key=lambda item: item[1])
+                stresses.append(Stress(device, pair, volts, run, times[index]))
+    if not stresses:
+        raise StressError("nothing to check")
+    return Result(tuple(stresses), dict(results))
+
+
+def check_transient(netlist, cell, header, runs, folder, options=()):
+    ports, devices, folder = prepare(netlist, cell, header, runs, folder, "transient run")
+    results = {}
+    for index, run in enumerate(runs, start=1):
+        results[run.name] = run_transient(folder, header, netlist, cell, ports, run, index, options)
+    return evaluate_transient(devices, ports, results)
 
 
 def environment_value(name):

@@ -11,6 +11,9 @@ KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MOS_LIBRARIES = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"))
 TRIGGER_LIBRARIES = MOS_LIBRARIES + (("cornerRES.lib", "res_typ"), ("cornerHBT.lib", "hbt_typ"))
+DIODE_LIBRARY = (("cornerDIO.lib", "dio_tt"),)
+PULLUP_LIBRARIES = MOS_LIBRARIES + DIODE_LIBRARY
+WELLFED_LIBRARIES = TRIGGER_LIBRARIES + DIODE_LIBRARY
 
 
 # KIT MODELS FOR NGSPICE
@@ -48,6 +51,17 @@ def spice_models(tmp_path, monkeypatch):
 @pytest.fixture
 def header(spice_models):
     return spice_models()
+
+
+# FAKE NGSPICE RESULTS
+# A stand-in for run_deck that writes the given raw text beside the deck, or
+# nothing, so a reader meets a garbled or a missing result.
+
+def writes_result(text):
+    def run(deck, point, run="the run"):
+        if text is not None:
+            Path(deck).with_suffix(".raw").write_text(text)
+    return run
 
 
 # PLAIN DECKS
@@ -172,21 +186,27 @@ def built_gds(tmp_path_factory):
 # cells' study on the netlist that `signoff extract` writes. Tests make both
 # with the Makefile's rules and fail when they cannot be made.
 
-def make_netlist(target):
+def make_file(target):
     made = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True)
     if made.returncode != 0:
         pytest.fail(f"make {target} failed:\n{made.stdout}{made.stderr}")
     path = ROOT / target
     if not path.is_file():
-        pytest.fail(f"make {target} left no netlist")
+        pytest.fail(f"make {target} left no {path.name}")
     return path
 
 
 @pytest.fixture(scope="session")
 def extracted_netlist():
-    return lambda cell: make_netlist(f"build/pex/{cell}.spice")
+    return lambda cell: make_file(f"build/pex/{cell}.spice")
 
 
 @pytest.fixture(scope="session")
 def signoff_netlist():
-    return lambda cell: make_netlist(f"build/extracted/{cell}.spice")
+    return lambda cell: make_file(f"build/extracted/{cell}.spice")
+
+
+# The pull-up's benches size its well junction from the GDS that make builds.
+@pytest.fixture(scope="session")
+def pullup_gds():
+    return make_file("build/gds/oltrig_pullup.gds")

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from oltrig.stress import FLOATING, Point, StressError, check, evaluate, read_devices, read_raw
+from conftest import writes_result
+from oltrig.stress import FLOATING, Point, StressError, Transient, check, check_transient, evaluate, read_devices, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stress"
@@ -205,3 +206,111 @@ def test_floating_port_is_read_and_not_driven(tmp_path, header):
 def test_floating_port_must_still_be_named(tmp_path, header):
     with pytest.raises(StressError, match="gives no voltage to s"):
         run(tmp_path, header, CASES / "follower.spice", "follower", Point("case", {"d": 3.0, "g": 2.0, "b": 0.0}))
+
+
+# TRANSIENTS
+# A gate pulse of 1 ns edges and 20 ns top, so the peak and its instant are
+# known by hand.
+
+def pulse(peak, start=10e-9):
+    return f"pwl(0 0 {start!r} 0 {start + 1e-9!r} {peak!r} {start + 21e-9!r} {peak!r} {start + 22e-9!r} 0)"
+
+
+def transient(name, sources, stop=60e-9):
+    return Transient(name, sources, stop, 0.1e-9)
+
+
+@pytest.mark.parametrize("peak, passed", [(3.31, False), (3.29, True)], ids=["just-past", "just-inside"])
+def test_transient_pulse_against_limit(tmp_path, header, peak, passed):
+    run = transient("pulse", {"d": 0.0, "g": pulse(peak), "s": 0.0, "b": 0.0})
+    result = check_transient(CASES / "single.spice", "hv_nmos_case", header, [run], tmp_path / "run")
+    assert result.passed is passed
+    assert result.worst.pair in ("vgs", "vgd")
+    assert result.worst.volts == pytest.approx(peak, abs=1e-6)
+    assert 11e-9 <= result.worst.time <= 31e-9
+    assert "t 0.0" in result.worst.describe()
+
+
+@pytest.mark.parametrize("netlist", ["pair_ab.spice", "pair_ba.spice"])
+def test_transient_worst_device_in_either_order(tmp_path, header, netlist):
+    sources = {"d": 0.0, "ga": pulse(3.0, 5e-9), "gb": pulse(3.2, 30e-9), "s": 0.0, "b": 0.0}
+    result = check_transient(CASES / netlist, "pair", header, [transient("pair", sources)], tmp_path / "run")
+    assert result.worst.device.name == "XB"
+    assert result.worst.volts == pytest.approx(3.2, abs=1e-6)
+    assert 31e-9 <= result.worst.time <= 51e-9
+
+    swapped = {**sources, "ga": pulse(3.2, 5e-9), "gb": pulse(3.0, 30e-9)}
+    result = check_transient(CASES / netlist, "pair", header, [transient("pair", swapped)], tmp_path / "swapped")
+    assert result.worst.device.name == "XA"
+    assert 6e-9 <= result.worst.time <= 26e-9
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_transient_worst_run_in_either_order(tmp_path, header, order):
+    peaks = {"low": 3.0, "high": 3.2}
+    runs = [transient(name, {"d": 0.0, "g": pulse(peaks[name]), "s": 0.0, "b": 0.0}) for name in order]
+    result = check_transient(CASES / "single.spice", "hv_nmos_case", header, runs, tmp_path / "run")
+    assert result.worst.point == "high"
+
+
+def test_transient_sample_between_points(tmp_path, header):
+    run = transient("pulse", {"d": 0.0, "g": pulse(3.0), "s": 0.0, "b": 0.0})
+    result = check_transient(CASES / "single.spice", "hv_nmos_case", header, [run], tmp_path / "run")
+    assert result.sample("pulse", "v(g)", 10.5e-9) == pytest.approx(1.5, abs=1e-3)
+    assert result.sample("pulse", "v(g)", 20e-9) == pytest.approx(3.0, abs=1e-6)
+    with pytest.raises(StressError, match="holds no value of v\\(g\\) at"):
+        result.sample("pulse", "v(g)", 61e-9)
+    with pytest.raises(StressError, match="has no vector v\\(x\\)"):
+        result.sample("pulse", "v(x)", 20e-9)
+
+
+# BAD TRANSIENTS
+
+def transient_raw(times, gates):
+    rows = "".join(f" {index}\t{time!r}\n\t{gate!r}\n" for index, (time, gate) in enumerate(zip(times, gates)))
+    return (
+        "Title: case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+        f"No. Points: {len(times)}\nVariables:\n\t0\ttime\ttime\n\t1\tv(g)\tvoltage\nValues:\n{rows}"
+    )
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (transient_raw([0.0, 10e-9, 20e-9], [0.0, 1.0, 1.0]), r"covers 0.0 to 2e-08 s, not 0 to 6e-08 s"),
+        (transient_raw([0.0, 30e-9, 60e-9], [0.0, float("nan"), 1.0]), r"v\(g\) holds nan, not a finite number"),
+        (transient_raw([0.0, 30e-9, 30e-9, 60e-9], [0.0, 1.0, 1.0, 1.0]), "time does not rise"),
+        (None, "no ngspice result"),
+        (transient_raw([0.0, 60e-9], [0.0, 1.0]).replace("Transient Analysis", "Operating Point"), "holds plot"),
+    ],
+    ids=["ends-early", "not-a-number", "time-repeats", "missing", "other-plot"],
+)
+def test_bad_transient_result_fails(tmp_path, monkeypatch, text, message):
+    monkeypatch.setattr("oltrig.stress.run_deck", writes_result(text))
+    (tmp_path / "header.spice").write_text("* models\n")
+    run = transient("case", {"d": 0.0, "g": 1.0, "s": 0.0, "b": 0.0})
+    with pytest.raises(StressError, match=message):
+        check_transient(CASES / "single.spice", "hv_nmos_case", tmp_path / "header.spice", [run], tmp_path / "run")
+
+
+def test_failed_transient_fails(tmp_path, spice_models):
+    thin_only = spice_models(libraries=(("cornerMOSlv.lib", "mos_tt"),))
+    run = transient("case", {"d": 0.0, "g": pulse(1.0), "s": 0.0, "b": 0.0})
+    with pytest.raises(StressError, match="ngspice failed at case"):
+        check_transient(CASES / "single.spice", "hv_nmos_case", thin_only, [run], tmp_path / "run")
+
+
+@pytest.mark.parametrize(
+    "runs, message",
+    [
+        ([], "no transient run"),
+        ([transient("a", {"d": 0.0, "g": 0.0, "s": 0.0, "b": 0.0})] * 2, "repeat a name"),
+        ([transient("a", {"d": 0.0, "g": 0.0, "s": 0.0})], "gives no source to b"),
+        ([transient("a", {"d": 0.0, "g": 0.0, "s": 0.0, "b": 0.0, "x": 0.0})], "drives x"),
+        ([Transient("a", {"d": 0.0, "g": 0.0, "s": 0.0, "b": 0.0}, 1e-9, 1e-9)], "has step"),
+    ],
+    ids=["none", "repeated", "missing-port", "unknown-port", "stop-not-past-step"],
+)
+def test_bad_transient_runs_fail(tmp_path, header, runs, message):
+    with pytest.raises(StressError, match=message):
+        check_transient(CASES / "single.spice", "hv_nmos_case", header, runs, tmp_path / "run")
