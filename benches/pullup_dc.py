@@ -1,9 +1,11 @@
 import sys
+from functools import partial
 
 from benches.finger_dc import run_bench
 from oltrig.spice import SpiceError
 from oltrig.stress import FLOATING, Point, StressError, check
 from oltrig.sweep import pad_sweep
+from oltrig.well import WellError, floating_well
 
 CELL = "oltrig_pullup"
 PORTS = ("pad", "drive", "gate", "well", "iovdd", "iovss")
@@ -60,10 +62,12 @@ def pullup_figures(result, vtol):
     }
 
 
-def measure(netlist, header, folder, vddio, vtol):
-    result = check(netlist, CELL, header, operating_points(vddio, vtol), folder)
+def measure(netlist, header, folder, vddio, vtol, well):
+    elements = (well.junction("well", "iovss"),)
+    print(well.describe())
+    result = check(netlist, CELL, header, operating_points(vddio, vtol), folder, elements)
     figures = pullup_figures(result, vtol)
-    contention = check(netlist, CELL, header, [contention_point(vddio, vtol)], folder / "contention")
+    contention = check(netlist, CELL, header, [contention_point(vddio, vtol)], folder / "contention", elements)
     figures["contention_ratio"] = contention.ratio
 
     # Well and gate against the pad with the pull-up off, for the datasheet.
@@ -72,13 +76,29 @@ def measure(netlist, header, folder, vddio, vtol):
     # the cell holds them with the pad at 0 V.
     off = {"pad": 0.0, "drive": vddio, **supplies(vddio)}
     start = {"gate": vddio, "well": vddio}
-    pad_sweep(folder, "tracking", header, netlist, CELL, PORTS, off, "pad", ("v(pad)", "v(well)", "v(gate)"), nodesets=start)
+    pad_sweep(
+        folder, "tracking", header, netlist, CELL, PORTS, off, "pad", ("v(pad)", "v(well)", "v(gate)"),
+        nodesets=start, elements=elements,
+    )
     return result, figures
 
 
-def main():
-    return run_bench("pullup_dc", measure, (StressError, SpiceError))
+# The pull-up's benches take its GDS, from which the well's junction is sized.
+def run_with_well(name, measure, argv):
+    if len(argv) != 1:
+        print(f"usage: python3 -m benches.{name} PULLUP_GDS", file=sys.stderr)
+        return 2
+    try:
+        well = floating_well(argv[0], CELL)
+    except WellError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return run_bench(name, partial(measure, well=well), (StressError, SpiceError))
+
+
+def main(argv):
+    return run_with_well("pullup_dc", measure, argv)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

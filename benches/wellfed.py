@@ -10,6 +10,7 @@ from oltrig.spice import SpiceError
 from oltrig.stress import FLOATING, Point, StressError, check, environment_files, environment_value
 from oltrig.sweep import pad_sweep
 from oltrig.turnon import TurnOnError, crossing, value_at
+from oltrig.well import WellError, floating_well
 
 PULLUP = "oltrig_pullup"
 PORTS = ("pad", "drive", "gate", "well", "iovdd", "trig", "iovss")
@@ -69,22 +70,26 @@ def settled_leak(voltages, currents, result, vtol):
     return solved
 
 
-def measure(trigger, pullup, cell, header, folder, vddio, vtol, ion):
+def measure(trigger, pullup, cell, header, folder, vddio, vtol, ion, well):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     well_fed, well_cell = joined_netlist(folder, pullup, trigger, cell, "well")
     pad_fed, pad_cell = joined_netlist(folder, pullup, trigger, cell, "pad")
+    elements = (well.junction("well", "iovss"),)
 
-    columns = pad_sweep(folder, "sweep", header, well_fed, well_cell, PORTS, biases(vddio, 0.0), "pad", SAVED, OPTIONS)
+    columns = pad_sweep(
+        folder, "sweep", header, well_fed, well_cell, PORTS, biases(vddio, 0.0), "pad", SAVED, OPTIONS,
+        elements=elements,
+    )
     voltages = columns["v(pad)"]
     currents = [-current for current in columns["i(vpad)"]]
-    result = check(well_fed, well_cell, header, operating_points(vddio, vtol), folder / "stress")
+    result = check(well_fed, well_cell, header, operating_points(vddio, vtol), folder / "stress", elements)
     leak = settled_leak(voltages, currents, result, vtol)
 
     # Pad capacitance with the pull-up off and the pad at VDDIO / 2
     bias = biases(vddio, vddio / 2)
-    capacitance = pad_capacitance(well_fed, well_cell, header, bias, folder / "well_fed")
-    pad_fed_capacitance = pad_capacitance(pad_fed, pad_cell, header, bias, folder / "pad_fed")
+    capacitance = pad_capacitance(well_fed, well_cell, header, bias, folder / "well_fed", elements=elements)
+    pad_fed_capacitance = pad_capacitance(pad_fed, pad_cell, header, bias, folder / "pad_fed", elements=elements)
 
     figures = {
         "von_v": crossing(voltages, currents, ion),
@@ -99,11 +104,11 @@ def measure(trigger, pullup, cell, header, folder, vddio, vtol, ion):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m benches.wellfed TRIGGER_CELL PULLUP_NETLIST", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 -m benches.wellfed TRIGGER_CELL PULLUP_NETLIST PULLUP_GDS", file=sys.stderr)
         return 2
-    cell, pullup = argv
-    errors = (StressError, SpiceError, TurnOnError, CombineError, CapacitanceError)
+    cell, pullup, gds = argv
+    errors = (StressError, SpiceError, TurnOnError, CombineError, CapacitanceError, WellError)
     try:
         trigger, header, folder = environment_files()
         vddio = environment_value("SIGNOFF_VDDIO")
@@ -111,7 +116,9 @@ def main(argv):
         ion = environment_value("SIGNOFF_ION")
         if not Path(pullup).is_file():
             raise StressError(f"pull-up netlist {pullup} does not exist")
-        result, figures = measure(trigger, pullup, cell, header, folder / "wellfed", vddio, vtol, ion)
+        well = floating_well(gds, PULLUP)
+        print(well.describe())
+        result, figures = measure(trigger, pullup, cell, header, folder / "wellfed", vddio, vtol, ion, well)
     except errors as error:
         print(f"wellfed: {error}", file=sys.stderr)
         return 1

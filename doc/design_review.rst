@@ -181,6 +181,51 @@ that cover them.
        20.9 s on the finger and 17.5 and 23.3 s on the array in two runs
        each. The slices, the pad's transient rows and the ring are not built
        yet and get their lines when they are.
+   * - R20
+     - The pull-up is released with the pad held just below VDDIO. XPASS_P,
+       with its gate on the pad, is off there, and XPASS_N leaves the gate
+       at VDDIO - VTN, so the pull-up keeps sourcing current into the pad
+       and takes it from a pad then pulled above VDDIO.
+     - high
+     - A second pass pMOS, XPASS_SENSE, takes its gate from the node sense,
+       which XRESET pulls down to the gate while the pull-up is on, XSENSE
+       lifts to the well while the pad is above VDDIO + \|VTP\| and
+       XSENSE_DOWN returns to iovdd when the pad falls. The released gate
+       then reaches VDDIO.
+     - The bench ``pullup_release`` with the rows ``pullup_release_cold``,
+       ``pullup_release_hot``, ``pullup_release_backflow_cold``,
+       ``pullup_release_backflow_hot`` and ``pullup_release_stress``, all
+       met: at most 5.0 nA into the pad 1 us after release and 88 nA into
+       iovdd after the step (``signoff run signoff/padcells.toml``). The
+       same bench on the previous layout (``signoff sim``) gave up to
+       349 uA and 579 uA (ss, -40 C, VDDIO 3.3 V). The fault
+       ``sense_reset`` takes XRESET off sense and must fail
+       ``pullup_release_cold``.
+   * - R21
+     - A released bus at 5.5 V with the drive high stays at 5.5 V, because
+       XTRACK holds the pull-up gate at the pad. With the drive low instead,
+       XPASS_P's oxide sees nearly the whole pad voltage. The plan had named
+       the pull-up as the path that brings the pad down.
+     - medium
+     - The pull-up does not bring the pad down. The pad's stack does, and
+       the drive may go low only once the pad is at VDDIO. The plan and the
+       datasheet say so.
+     - The turnaround rows of the pad (``pad_turnaround_stress`` and its
+       enable-high row), not built yet and open with the pad.
+       ``contention_ratio`` of ``pullup_dc`` prints the drive-low case
+       (1.667 at every corner) without binding it.
+   * - R23
+     - Magic extracts no junction from the floating well to the substrate,
+       and the well's lag on a 1 ns falling pad edge depends on it.
+     - low
+     - ``pullup_dc``, ``pullup_release`` and ``wellfed_d6`` add the kit's
+       ``ddnwpsub`` sized from the drawn well, read from the GDS
+       (``oltrig/well.py``). A transient row of ours binds the edge.
+     - ``tests/test_well.py`` checks the well read from a drawn case by
+       hand. The row ``pullup_edge_stress`` (bench ``pullup_release``) is
+       met at VDDIO 3.0 V (at most 0.949) and missed at VDDIO 3.3 V, where
+       XWELL_PAD sees 3.32 to 3.36 V as the pad reaches 0 V. It stands on
+       ``signoff/pending``.
 
 Second review
 -------------

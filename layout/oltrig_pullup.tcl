@@ -44,13 +44,17 @@ set via_width 0.62
 set array_width [expr {$fingers * ($strip + $length) + $strip}]
 
 # SMALL DEVICES
-# Two rows share two gates. The lower row holds XWELL_SUPPLY and XWELL_PAD,
-# the upper XPASS_P and XTRACK, so the left gate is on pad in both rows and
-# the right gate on iovdd.
+# Three rows share two gates. The lower row holds XWELL_SUPPLY and XWELL_PAD,
+# the upper XPASS_P and XTRACK and the sense row XSENSE_DOWN and XSENSE, so
+# the left gate is on pad in all three and the right gate on iovdd. The reset
+# row on top holds XPASS_SENSE and XRESET on gates of their own, sense on the
+# left and gate on the right. Its drive and gate strips lie under the lines
+# that leave the upper row.
 set small_strip 0.6
 set small_length 0.5
 set supply_width 2.0
 set track_width 4.0
+set sense_width 2.0
 set row_gap 1.0
 set pass_width 4.0
 set pass_length 0.6
@@ -71,9 +75,10 @@ set line 0.4
 
 # PLACEMENT
 # The floating well holds the pull-up, the small devices to its right and
-# the well tie under both. The pass nMOS stands above the small devices,
-# outside the well. The hole sits low in the band, so the pad bus that
-# leaves the bottom edge is short.
+# the well tie under both. The column of small devices is taller than the
+# pull-up and sets the top of the well. The pass nMOS stands above the
+# column, outside the well. The hole sits low in the band, so the pad bus
+# that leaves the bottom edge is short.
 set column_gap 0.8
 set via_room 1.0
 set tie 0.3
@@ -98,7 +103,13 @@ set array_y [expr {$tie_y + $tie + $tie_space}]
 set array_top [expr {$array_y + $finger_width}]
 set bar_y [expr {$array_top + 0.25}]
 set bar_top [expr {$bar_y + 0.4}]
-set well_top [expr {$bar_top + 0.25}]
+set upper_y [expr {$array_y + $supply_width + $row_gap}]
+set upper_top [expr {$upper_y + $track_width}]
+set sense_y [expr {$upper_top + $row_gap}]
+set sense_top [expr {$sense_y + $sense_width}]
+set reset_y [expr {$sense_top + $row_gap}]
+set reset_top [expr {$reset_y + $sense_width}]
+set well_top [expr {$reset_top + [rule NW.c1]}]
 set pass_y [expr {$well_top + [rule NW.d1]}]
 set pass_top [expr {$pass_y + 2 * $small_strip + $pass_length}]
 set ring_top [expr {$pass_top + $pass_space + $ring}]
@@ -161,20 +172,28 @@ foreach box $strips {
 # SMALL DEVICES
 place_frame $column_x $array_y
 set lower [dict get [finger_row p $supply_width $small_length 2 $small_strip] strips]
-set upper_y [expr {$array_y + $supply_width + $row_gap}]
-set upper_top [expr {$upper_y + $track_width}]
 place_frame $column_x $upper_y
 set upper [dict get [finger_row p $track_width $small_length 2 $small_strip] strips]
+place_frame $column_x $sense_y
+set sense_row [dict get [finger_row p $sense_width $small_length 2 $small_strip] strips]
+place_frame $column_x $reset_y
+set reset_row [dict get [finger_row p $sense_width $small_length 2 $small_strip] strips]
 
 set pad_gate [expr {$column_x + $small_strip + $small_length / 2.0}]
 set iovdd_gate [expr {$pad_gate + $small_strip + $small_length}]
 set half [expr {$small_length / 2.0}]
-paint_rect poly [expr {$pad_gate - $half}] [expr {$array_y - [rule Gat.c]}] [expr {$pad_gate + $half}] [expr {$upper_top + [rule Gat.c]}]
-paint_rect poly [expr {$iovdd_gate - $half}] [expr {$array_y - [rule Gat.c]}] [expr {$iovdd_gate + $half}] [expr {$upper_top + 0.65}]
+paint_rect poly [expr {$pad_gate - $half}] [expr {$array_y - [rule Gat.c]}] [expr {$pad_gate + $half}] [expr {$sense_top + [rule Gat.c]}]
+paint_rect poly [expr {$iovdd_gate - $half}] [expr {$array_y - [rule Gat.c]}] [expr {$iovdd_gate + $half}] [expr {$sense_top + [rule Gat.c]}]
 
-# The pad gate is contacted between the rows and joins the pad strips on
-# its right. The iovdd gate is contacted above the upper row and joins the
-# last pull-up source.
+# The reset row's sense gate starts 0.27 um above the end of the pad gate,
+# over Gat.b, so its contact fits in the gap below the row.
+set sense_contact [expr {$sense_top + 0.6}]
+paint_rect poly [expr {$pad_gate - $half}] [expr {$sense_contact - 0.15}] [expr {$pad_gate + $half}] [expr {$reset_top + [rule Gat.c]}]
+paint_rect poly [expr {$iovdd_gate - $half}] [expr {$reset_y - [rule Gat.c]}] [expr {$iovdd_gate + $half}] [expr {$reset_top + 0.65}]
+
+# The pad gate is contacted between the lower and upper rows and joins the
+# pad strips on its right. The iovdd gate is contacted above the upper row
+# and joins the last pull-up source and the sense row's iovdd strip.
 set gap_middle [expr {$array_y + $supply_width + $row_gap / 2.0}]
 paint_rect pc [expr {$pad_gate - 0.08}] [expr {$gap_middle - 0.08}] [expr {$pad_gate + 0.08}] [expr {$gap_middle + 0.08}]
 lassign [lindex $lower 2] x1 y1 x2 y2
@@ -184,6 +203,20 @@ paint_rect metal1 [expr {$pad_gate - 0.13}] [expr {$gap_middle - 0.2}] $x2 [expr
 set contact_y [expr {$upper_top + 0.42}]
 paint_rect pc [expr {$iovdd_gate - 0.08}] $contact_y [expr {$iovdd_gate + 0.08}] [expr {$contact_y + 0.16}]
 paint_rect metal1 [lindex $last_source 0] [expr {$upper_top + 0.3}] [expr {$iovdd_gate + 0.13}] [expr {$upper_top + 0.7}]
+lassign [lindex $sense_row 0] x1 y1 x2 y2
+paint_rect metal1 $x1 [expr {$upper_top + 0.3}] $x2 $y1
+
+# Sense
+# The middle strip of the sense row, the right strip of the reset row and
+# the reset row's left gate meet in the gap between the two rows.
+paint_rect pc [expr {$pad_gate - 0.08}] [expr {$sense_contact - 0.08}] [expr {$pad_gate + 0.08}] [expr {$sense_contact + 0.08}]
+lassign [lindex $sense_row 1] x1 y1 x2 y2
+paint_rect metal1 $x1 $y2 $x2 $sense_contact
+lassign [lindex $reset_row 2] x1 y1 x2 y2
+paint_rect metal1 $x1 $sense_contact $x2 $y1
+set sense_strap [list [expr {$pad_gate - 0.13}] [expr {$sense_contact - 0.2}] $x2 [expr {$sense_contact + 0.2}]]
+paint_rect metal1 {*}$sense_strap
+net_label sense metal1 {*}$sense_strap
 
 # Supply and well straps
 lassign [lindex $lower 0] x1 y1 x2 y2
@@ -237,18 +270,32 @@ set well_middle [expr {$column_right + $via_room / 2.0}]
 
 foreach middle [list $drive_middle $gate_middle] {
     via1_area [expr {$middle - 0.1}] [expr {$upper_y + 0.2}] [expr {$middle + 0.1}] [expr {$upper_top - 0.2}]
+    via1_area [expr {$middle - 0.1}] [expr {$reset_y + 0.2}] [expr {$middle + 0.1}] [expr {$reset_top - 0.2}]
     paint_rect metal2 [expr {$middle - $line / 2.0}] [expr {$upper_y + 0.15}] [expr {$middle + $line / 2.0}] $height
 }
 via1_area [expr {$drive_middle - 0.1}] [expr {$pass_y + 0.2}] [expr {$drive_middle + 0.1}] [expr {$pass_y + 0.4}]
 via1_area [expr {$gate_middle - 0.1}] [expr {$pass_top - 0.4}] [expr {$gate_middle + 0.1}] [expr {$pass_top - 0.2}]
 
 # Gate strap
-paint_rect metal1 $gate_left [expr {$array_top + 0.2}] [expr {$gate_middle + 0.2}] [expr {$array_top + 0.7}]
-via1_area [expr {$gate_middle - 0.1}] [expr {$array_top + 0.35}] [expr {$gate_middle + 0.1}] [expr {$array_top + 0.55}]
+# The column rises past the gate bar, so the strap climbs between the
+# pull-up and the column to the reset row's gate contact, which joins the
+# gate strip under the gate line.
+set riser [expr {([lindex $last_source 2] + $column_x) / 2.0}]
+set riser_left [expr {$riser - $line / 2.0}]
+set riser_right [expr {$riser + $line / 2.0}]
+paint_rect metal1 $gate_left [expr {$array_top + 0.2}] $riser_right [expr {$array_top + 0.7}]
+paint_rect metal1 $riser_left [expr {$array_top + 0.2}] $riser_right [expr {$reset_top + 0.7}]
+paint_rect pc [expr {$iovdd_gate - 0.08}] [expr {$reset_top + 0.42}] [expr {$iovdd_gate + 0.08}] [expr {$reset_top + 0.58}]
+paint_rect metal1 $riser_left [expr {$reset_top + 0.3}] [expr {$iovdd_gate + 0.13}] [expr {$reset_top + 0.7}]
+lassign [lindex $reset_row 1] x1 y1 x2 y2
+paint_rect metal1 $x1 $y2 $x2 [expr {$reset_top + 0.3}]
 
-# Well from the tie
+# Well from the tie and the sense row
 via1_area [expr {$well_middle - 0.1}] [expr {$tie_y + 0.05}] [expr {$well_middle + 0.1}] [expr {$tie_y + 0.25}]
 paint_rect metal2 [expr {$well_middle - $line / 2.0}] $tie_y [expr {$well_middle + $line / 2.0}] $height
+lassign [lindex $sense_row 2] x1 y1 x2 y2
+paint_rect metal1 $x2 [expr {$sense_y + 0.3}] [expr {$well_middle + 0.15}] [expr {$sense_top - 0.3}]
+via1_area [expr {$well_middle - 0.1}] [expr {$sense_y + 0.3}] [expr {$well_middle + 0.1}] [expr {$sense_top - 0.3}]
 
 # IOVSS STRIP
 # Metal2 over the left side of the P+ ring, where the pad drops Via2 from

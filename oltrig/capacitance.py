@@ -14,7 +14,7 @@ class CapacitanceError(Exception):
 
 # DECK
 
-def write_deck(path, header, netlist, cell, ports, voltages, node, frequency):
+def write_deck(path, header, netlist, cell, ports, voltages, node, frequency, elements=()):
     lines = [
         f"small-signal capacitance of {cell} at {node}",
         f'.include "{header}"',
@@ -26,6 +26,7 @@ def write_deck(path, header, netlist, cell, ports, voltages, node, frequency):
             continue
         excitation = " ac 1" if port == node else ""
         lines.append(f"v{port} {port} 0 dc {float(voltages[port])!r}{excitation}")
+    lines += list(elements)
     lines += [
         ".control",
         "set num_threads=1",
@@ -40,7 +41,7 @@ def write_deck(path, header, netlist, cell, ports, voltages, node, frequency):
 
 # MEASUREMENT
 
-def pad_capacitance(netlist, cell, header, voltages, folder, node="pad", frequency=FREQUENCY):
+def pad_capacitance(netlist, cell, header, voltages, folder, node="pad", frequency=FREQUENCY, elements=()):
     if not Path(header).is_file():
         raise CapacitanceError(f"model header {header} does not exist")
     try:
@@ -60,7 +61,7 @@ def pad_capacitance(netlist, cell, header, voltages, folder, node="pad", frequen
     deck = folder / f"capacitance_{node}.sp"
     raw = deck.with_suffix(".raw")
     raw.unlink(missing_ok=True)
-    write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, voltages, node, frequency)
+    write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, voltages, node, frequency, elements)
     try:
         run_deck(deck, f"{node} {voltages[node]} V", "the AC run")
     except SpiceError as error:

@@ -12,7 +12,7 @@ SWEEP_STEPS = 1200
 # Every port but the floating ones has its own source, so the current into
 # each source is the current that leaves the cell there.
 
-def write_sweep_deck(deck, header, netlist, cell, ports, voltages, swept, saved, options=(), nodesets=None):
+def write_sweep_deck(deck, header, netlist, cell, ports, voltages, swept, saved, options=(), nodesets=None, elements=()):
     missing = [port for port in ports if port not in voltages]
     unknown = [port for port in voltages if port not in ports]
     if missing or unknown:
@@ -34,6 +34,7 @@ def write_sweep_deck(deck, header, netlist, cell, ports, voltages, swept, saved,
         f'.include "{Path(netlist).resolve()}"',
         f"xdut {' '.join(ports)} {cell}",
         *sources,
+        *elements,
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
@@ -55,10 +56,10 @@ def read_sweep(raw, saved):
     return columns
 
 
-def pad_sweep(folder, name, header, netlist, cell, ports, voltages, swept, saved, options=(), nodesets=None):
+def pad_sweep(folder, name, header, netlist, cell, ports, voltages, swept, saved, options=(), nodesets=None, elements=()):
     deck = Path(folder) / f"{name}.sp"
     raw = deck.with_suffix(".raw")
     raw.unlink(missing_ok=True)
-    write_sweep_deck(deck, header, netlist, cell, ports, voltages, swept, saved, options, nodesets)
+    write_sweep_deck(deck, header, netlist, cell, ports, voltages, swept, saved, options, nodesets, elements)
     run_deck(deck, name, "the pad sweep")
     return read_sweep(raw, saved)

@@ -1,6 +1,11 @@
 * oltrig_pullup
 * Every pMOS sits in the one floating well. The pass nMOS sits in the
 * substrate inside the iovss guard ring, so its body is iovss.
+* XPASS_SENSE brings a released gate from VDDIO - VTN up to VDDIO, which
+* XPASS_P cannot do while the pad is near VDDIO. Its gate, sense, is pulled
+* down to the pull-up gate by XRESET while the pull-up is on, follows the
+* well through XSENSE while the pad is above VDDIO + |VTP|, and returns to
+* iovdd through XSENSE_DOWN once the pad is low.
 
 .subckt oltrig_pullup pad drive gate well iovdd iovss
 XPULLUP1 pad gate iovdd well sg13_hv_pmos w=10u l=0.5u ng=1
@@ -16,4 +21,8 @@ XWELL_PAD well iovdd pad well sg13_hv_pmos w=2u l=0.5u ng=1
 XTRACK gate iovdd pad well sg13_hv_pmos w=4u l=0.5u ng=1
 XPASS_P gate pad drive well sg13_hv_pmos w=4u l=0.5u ng=1
 XPASS_N gate iovdd drive iovss sg13_hv_nmos w=4u l=0.6u ng=1
+XPASS_SENSE gate sense drive well sg13_hv_pmos w=2u l=0.5u ng=1
+XRESET sense gate gate well sg13_hv_pmos w=2u l=0.5u ng=1
+XSENSE sense iovdd well well sg13_hv_pmos w=2u l=0.5u ng=1
+XSENSE_DOWN sense pad iovdd well sg13_hv_pmos w=2u l=0.5u ng=1
 .ends

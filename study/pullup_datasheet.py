@@ -31,8 +31,20 @@ WELLFED_COLUMNS = (
     ("stress_ratio", "stress_ratio", 1, "{:.3f}"),
 )
 PAD_FED_COLUMNS = (("von_v", "pad-fed von (V)", 1, "{:.2f}"), ("leak_na", "pad-fed leak (nA)", 1, None))
+RELEASE_COLUMNS = (
+    ("release_low_na", "pad at -0.4 V (nA)", 1, None),
+    ("release_near_na", "pad at -0.2 V (nA)", 1, None),
+    ("step_low_na", "iovdd after step from -0.4 V (nA)", 1, None),
+    ("step_near_na", "iovdd after step from -0.2 V (nA)", 1, None),
+    ("gate_lag_v", "gate lag (mV)", 1e3, None),
+    ("stress_ratio", "stress_ratio", 1, "{:.3f}"),
+    ("edge_stress_ratio", "edge stress_ratio", 1, "{:.3f}"),
+    ("well_above_v", "well above (V)", 1, "{:.2f}"),
+    ("well_forward_v", "well forward (V)", 1, "{:.2f}"),
+)
 BLOCKS = {
     "pullup": ("<!-- BEGIN PULLUP TABLE -->", "<!-- END PULLUP TABLE -->"),
+    "release": ("<!-- BEGIN RELEASE TABLE -->", "<!-- END RELEASE TABLE -->"),
     "wellfed": ("<!-- BEGIN WELLFED TABLE -->", "<!-- END WELLFED TABLE -->"),
 }
 
@@ -61,8 +73,9 @@ def table(spec, title, sources):
 def blocks(spec):
     written = f"Written by `python3 -m study.pullup_datasheet` from the runs in `{spec}`."
     pullup = table(spec, written, [("pullup_dc", False, PULLUP_COLUMNS)])
+    release = table(spec, written, [("pullup_release", False, RELEASE_COLUMNS)])
     wellfed = table(spec, written, [("wellfed_d6", True, WELLFED_COLUMNS), ("trigger_d6", True, PAD_FED_COLUMNS)])
-    return {"pullup": pullup, "wellfed": wellfed}
+    return {"pullup": pullup, "release": release, "wellfed": wellfed}
 
 
 # PLOT

@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from benches.pullup_dc import CELL, SOURCE_DROP, measure, operating_points, pullup_figures
+from conftest import PULLUP_LIBRARIES, writes_result
 from oltrig.stress import FLOATING, Device, Result, Stress, StressError
+from oltrig.well import Well, floating_well
 
 ROOT = Path(__file__).resolve().parents[1]
 VDDIO = 3.3
@@ -21,9 +23,17 @@ def result_with(well=VTOL, gate=VTOL, backflow=2e-9, source=4.9e-3, pad=VTOL):
     return Result((Stress(DEVICE, "vds", 3.3, "off_low"),), values)
 
 
+WELL = Well(232.1, 62.3)
+
+
 @pytest.fixture
 def extracted(signoff_netlist):
     return signoff_netlist(CELL)
+
+
+@pytest.fixture
+def pullup_header(spice_models):
+    return spice_models(libraries=PULLUP_LIBRARIES)
 
 
 # FIGURE READING
@@ -67,13 +77,6 @@ def test_pad_off_the_tolerance_level_fails():
 # ngspice is replaced by a writer of the named result, so the bench reads a
 # garbled file or none at all.
 
-def fake_run(text):
-    def run(deck, point, run="the run"):
-        if text is not None:
-            Path(deck).with_suffix(".raw").write_text(text)
-    return run
-
-
 @pytest.mark.parametrize(
     "text, message",
     [
@@ -87,18 +90,19 @@ def fake_run(text):
     ids=["missing", "garbled"],
 )
 def test_bad_result_fails(tmp_path, monkeypatch, text, message):
-    monkeypatch.setattr("oltrig.stress.run_deck", fake_run(text))
+    monkeypatch.setattr("oltrig.stress.run_deck", writes_result(text))
     (tmp_path / "header.spice").write_text("* models\n")
     with pytest.raises(StressError, match=message):
-        measure(ROOT / "schematic" / f"{CELL}.spice", tmp_path / "header.spice", tmp_path / "run", VDDIO, VTOL)
+        measure(ROOT / "schematic" / f"{CELL}.spice", tmp_path / "header.spice", tmp_path / "run", VDDIO, VTOL, WELL)
 
 
 # SECOND SIMULATION
 # The source current against the pull-up's eight schematic fingers alone,
 # gate at 0 V and bulk at iovdd, at the same bias.
 
-def test_source_current_against_schematic_devices(tmp_path, header, plain_ngspice, extracted):
-    _, figures = measure(extracted, header, tmp_path / "bench", VDDIO, VTOL)
+def test_source_current_against_schematic_devices(tmp_path, pullup_header, plain_ngspice, extracted):
+    header = pullup_header
+    _, figures = measure(extracted, header, tmp_path / "bench", VDDIO, VTOL, WELL)
     fingers = "\n".join(f"xp{index} pad 0 iovdd iovdd sg13_hv_pmos w=10u l=0.5u ng=1" for index in range(8))
     circuit = f"{fingers}\nvp pad 0 {VDDIO - SOURCE_DROP}\nviovdd iovdd 0 {VDDIO}"
     alone = plain_ngspice(header, ROOT / "schematic" / f"{CELL}.spice", circuit, "i(vp)")
@@ -109,9 +113,13 @@ def test_source_current_against_schematic_devices(tmp_path, header, plain_ngspic
 
 # BENCH AS SIGNOFF RUNS IT
 
-def test_bench_prints_figures(run_bench, header, extracted):
-    result = run_bench("benches.pullup_dc", extracted, SIGNOFF_HEADER=str(header))
+def test_bench_prints_figures(tmp_path, run_bench, pullup_header, extracted, pullup_gds):
+    result = run_bench("benches.pullup_dc", extracted, (str(pullup_gds),), SIGNOFF_HEADER=str(pullup_header))
     assert result.returncode == 0, result.stderr
+    junction = floating_well(pullup_gds, CELL).junction("well", "iovss")
+    for deck in ("stress_1.sp", "contention/stress_1.sp", "tracking.sp"):
+        assert junction in (tmp_path / "pullup_dc" / deck).read_text()
+    assert "well junction: ddnwpsub" in result.stdout
     printed = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
     assert set(printed) == {"stress_ratio", "backflow_na", "well_lag_v", "gate_lag_v", "ioh_ma", "contention_ratio"}
     assert printed["stress_ratio"] <= 1.0 < printed["contention_ratio"]
@@ -119,8 +127,18 @@ def test_bench_prints_figures(run_bench, header, extracted):
     assert abs(printed["well_lag_v"]) < 0.3
 
 
-def test_missing_netlist_fails(run_bench, header):
-    result = run_bench("benches.pullup_dc", "absent.spice", SIGNOFF_HEADER=str(header))
+@pytest.mark.parametrize(
+    "netlist, arguments, message",
+    [
+        ("absent.spice", None, "absent.spice does not exist"),
+        (None, ("absent.gds",), "GDS absent.gds does not exist"),
+        (None, (), "usage"),
+    ],
+    ids=["missing-netlist", "missing-gds", "no-gds-argument"],
+)
+def test_bad_input_fails(run_bench, header, extracted, pullup_gds, netlist, arguments, message):
+    arguments = (str(pullup_gds),) if arguments is None else arguments
+    result = run_bench("benches.pullup_dc", netlist or extracted, arguments, SIGNOFF_HEADER=str(header))
     assert result.returncode != 0
-    assert "absent.spice does not exist" in result.stderr
+    assert message in result.stderr
     assert "Traceback" not in result.stderr

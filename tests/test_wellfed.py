@@ -4,15 +4,17 @@ from pathlib import Path
 import pytest
 
 from benches.wellfed import PORTS, biases, joined_netlist, measure, settled_leak
-from conftest import TRIGGER_LIBRARIES
+from conftest import WELLFED_LIBRARIES, writes_result
 from oltrig.spice import SpiceError
 from oltrig.stress import Result, StressError
+from oltrig.well import Well, floating_well
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIGGER = "oltrig_trigger_d6"
 VDDIO = 3.3
 VTOL = 5.5
 ION = 1e-6
+WELL = Well(232.1, 62.3)
 
 
 @pytest.fixture
@@ -71,25 +73,22 @@ def test_missing_pullup_netlist_fails(tmp_path):
     ids=["missing", "garbled"],
 )
 def test_bad_sweep_result_fails(tmp_path, monkeypatch, header, text, message):
-    def run(deck, point, run="the run"):
-        if text is not None:
-            Path(deck).with_suffix(".raw").write_text(text)
-
-    monkeypatch.setattr("oltrig.sweep.run_deck", run)
+    monkeypatch.setattr("oltrig.sweep.run_deck", writes_result(text))
     trigger = ROOT / "schematic" / f"{TRIGGER}.spice"
     pullup = ROOT / "schematic" / "oltrig_pullup.spice"
     with pytest.raises(SpiceError, match=message):
-        measure(trigger, pullup, TRIGGER, header, tmp_path / "run", VDDIO, VTOL, ION)
+        measure(trigger, pullup, TRIGGER, header, tmp_path / "run", VDDIO, VTOL, ION, WELL)
 
 
 # SECOND SIMULATIONS AT TT, 27 C
 
 @pytest.fixture
-def measured(tmp_path, spice_models, netlists):
-    header = spice_models(libraries=TRIGGER_LIBRARIES)
+def measured(tmp_path, spice_models, netlists, pullup_gds):
+    header = spice_models(libraries=WELLFED_LIBRARIES)
     trigger, pullup = netlists
-    _, figures = measure(trigger, pullup, TRIGGER, header, tmp_path / "bench", VDDIO, VTOL, ION)
-    return header, tmp_path / "bench", figures
+    well = floating_well(pullup_gds, "oltrig_pullup")
+    _, figures = measure(trigger, pullup, TRIGGER, header, tmp_path / "bench", VDDIO, VTOL, ION, well)
+    return header, tmp_path / "bench", figures, well
 
 
 def instance(cell):
@@ -102,30 +101,32 @@ def supplies(skip=()):
 
 
 def test_turn_on_against_operating_point(measured, plain_ngspice):
-    header, folder, figures = measured
+    header, folder, figures, well = measured
     cell = f"{TRIGGER}_well_fed"
-    circuit = f"{instance(cell)}\nvpad pad 0 {figures['von_v']}\n{supplies()}"
+    circuit = f"{instance(cell)}\nvpad pad 0 {figures['von_v']}\n{supplies()}\n{well.junction('well', 'iovss')}"
     current = plain_ngspice(header, folder / f"{cell}.spice", circuit, "-i(vpad)")
     assert current == pytest.approx(ION, rel=0.05)
 
 
 @pytest.mark.parametrize("anode, figure", [("well", "pad_cap_ff"), ("pad", "pad_cap_pad_fed_ff")])
 def test_capacitance_against_charge(measured, charged_capacitance, anode, figure):
-    header, folder, figures = measured
+    header, folder, figures, well = measured
     cell = f"{TRIGGER}_{anode}_fed"
     middle = VDDIO / 2
-    charged = charged_capacitance(header, folder / f"{cell}.spice", f"{instance(cell)}\n{supplies()}", "pad", middle - 0.005, middle + 0.005)
+    circuit = f"{instance(cell)}\n{supplies()}\n{well.junction('well', 'iovss')}"
+    charged = charged_capacitance(header, folder / f"{cell}.spice", circuit, "pad", middle - 0.005, middle + 0.005)
     assert charged > 0
     assert figures[figure] == pytest.approx(charged * 1e15, rel=0.01)
 
 
 # BENCH AS SIGNOFF RUNS IT
 
-def test_bench_prints_figures(run_bench, spice_models, netlists):
-    header = spice_models(libraries=TRIGGER_LIBRARIES)
+def test_bench_prints_figures(run_bench, spice_models, netlists, pullup_gds):
+    header = spice_models(libraries=WELLFED_LIBRARIES)
     trigger, pullup = netlists
-    result = run_bench("benches.wellfed", trigger, (TRIGGER, str(pullup)), SIGNOFF_HEADER=str(header))
+    result = run_bench("benches.wellfed", trigger, (TRIGGER, str(pullup), str(pullup_gds)), SIGNOFF_HEADER=str(header))
     assert result.returncode == 0, result.stderr
+    assert "well junction: ddnwpsub" in result.stdout
     printed = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
     assert set(printed) == {"von_v", "leak_na", "peak_na", "well_lag_v", "pad_cap_ff", "pad_cap_pad_fed_ff", "stress_ratio"}
     assert printed["von_v"] > VTOL
@@ -135,11 +136,17 @@ def test_bench_prints_figures(run_bench, spice_models, netlists):
 
 @pytest.mark.parametrize(
     "arguments, message",
-    [((TRIGGER, "absent.spice"), "absent.spice does not exist"), ((TRIGGER,), "usage")],
-    ids=["missing-pullup", "no-pullup-argument"],
+    [
+        ((TRIGGER, "absent.spice", "GDS"), "absent.spice does not exist"),
+        ((TRIGGER, "PULLUP", "absent.gds"), "GDS absent.gds does not exist"),
+        ((TRIGGER, "PULLUP"), "usage"),
+        ((TRIGGER,), "usage"),
+    ],
+    ids=["missing-pullup", "missing-gds", "no-gds-argument", "no-pullup-argument"],
 )
-def test_bad_arguments_fail(run_bench, header, netlists, arguments, message):
-    trigger, _ = netlists
+def test_bad_arguments_fail(run_bench, header, netlists, pullup_gds, arguments, message):
+    trigger, pullup = netlists
+    arguments = tuple({"PULLUP": str(pullup), "GDS": str(pullup_gds)}.get(item, item) for item in arguments)
     result = run_bench("benches.wellfed", trigger, arguments, SIGNOFF_HEADER=str(header))
     assert result.returncode != 0
     assert message in result.stderr

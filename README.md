@@ -11,7 +11,7 @@ Over-voltage-tolerant I/O pad cells for IHP SG13G2. The pads accept 5 V signals 
 | oltrig_trigger_d4 | trigger circuit: 4 pnpMPA diodes, P1, its series pMOS with the VDDIO / 2 divider, N1 and the rppd gate resistor, 23.99 x 24.08 um | anode, trig, iovdd, iovss |
 | oltrig_trigger_d6 | the same with 6 diodes, 30.84 x 24.08 um | anode, trig, iovdd, iovss |
 | oltrig_trigger_d8 | the same with 8 diodes, 40.88 x 24.08 um | anode, trig, iovdd, iovss |
-| oltrig_pullup | HV pMOS pull-up of 80/0.5 um in a floating N-well, with the well-bias pair, the gate-tracking pMOS and the pass gate from the predriver, inside an iovss P+ ring in a hole of the iovdd tap band, 80 x 56.24 um to fill the template's pad-side N-well band | pad, drive, gate, well, iovdd, iovss |
+| oltrig_pullup | HV pMOS pull-up of 80/0.5 um in a floating N-well, with the well-bias pair, the gate-tracking pMOS, the pass gate from the predriver and a second pass pMOS on a pad-sense node that turns the pull-up fully off on release, inside an iovss P+ ring in a hole of the iovdd tap band, 80 x 56.24 um to fill the template's pad-side N-well band | pad, drive, gate, well, iovdd, iovss |
 
 The cells still to come are the rows of signoff/pending.
 
@@ -40,7 +40,7 @@ A device of another model, a node missing from the result, a failed operating po
 
 The trigger benches, benches/trigger.py, sweep the pad (anode) from 0 to 12 V in 1200 steps with trig held at 0 V, once with VDDIO at the row's value and once with VDDIO at 0 V. von_v is the pad voltage where the pad current reaches the row's ion. The bench builds a reference netlist at the same corner from the stated design in benches/trigger.toml, never from the layout or the schematic, and prints its turn-on as von_design_v and the difference as von_error_v. Three stress points, with the pad at 0 V, VDDIO and V_tol, give stress_ratio. A sweep that never reaches ion, starts above it or crosses it twice fails the bench. doc/datasheet.md defines every figure and tables them.
 
-The pull-up's bench, benches/pullup_dc.py, leaves gate and well to the cell and solves six points: the pad at 0 V, VDDIO and V_tol with the drive high (pull-up off), the pad at 0 V and VDDIO with the drive low, and the pad at VDDIO - 0.4 V with the drive low for ioh_ma. It prints stress_ratio over those points, backflow_na (current from the pad into iovdd at V_tol), well_lag_v and gate_lag_v (pad less well and less gate at V_tol) and contention_ratio, the stress with the drive low against a pad held at V_tol, which is not an operating point and is not bound. The well-fed bench, benches/wellfed.py, joins the pull-up's netlist to the 6-diode trigger's with the string's anode on the pull-up's well (oltrig/combine.py) and prints von_v, leak_na, peak_na (the largest pad current up to V_tol), stress_ratio and the pad capacitance at VDDIO / 2 with the anode on the well and on the pad.
+The pull-up's bench, benches/pullup_dc.py, leaves gate and well to the cell and solves six points: the pad at 0 V, VDDIO and V_tol with the drive high (pull-up off), the pad at 0 V and VDDIO with the drive low, and the pad at VDDIO - 0.4 V with the drive low for ioh_ma. It prints stress_ratio over those points, backflow_na (current from the pad into iovdd at V_tol), well_lag_v and gate_lag_v (pad less well and less gate at V_tol) and contention_ratio, the stress with the drive low against a pad held at V_tol, which is not an operating point and is not bound. The release bench, benches/pullup_release.py, is a transient run of the same netlist. The pull-up starts on, with the pad held through 1 Ohm at VDDIO - 0.4 V or VDDIO - 0.2 V, and the drive goes high in 1 ns. It prints the pad current 1 us later and the current into iovdd 1 us after the held pad steps to VDDIO + 0.3 V, each as a magnitude, with the larger of the two runs as release_na and backflow_na, and stress_ratio over both runs from the stress checker's transient mode, which takes each device's largest voltage over a run with its instant. A third run moves the pad from 0 V to V_tol and back in 1 ns with the drive high and prints edge_stress_ratio and how far the well stays above max(pad, VDDIO) and below the pad. Every bench that holds the pull-up adds the floating well's junction to the substrate, the kit's ddnwpsub sized from the drawn well in the GDS (oltrig/well.py), and prints which model it uses and why. The well-fed bench, benches/wellfed.py, joins the pull-up's netlist to the 6-diode trigger's with the string's anode on the pull-up's well (oltrig/combine.py) and prints von_v, leak_na, peak_na (the largest pad current up to V_tol), stress_ratio and the pad capacitance at VDDIO / 2 with the anode on the well and on the pad.
 
 The Eq. (1) study, study/string_drop.py, compares the paper's string-drop equation with ngspice DC sweeps of the three extracted strings from 1 nA to 10 mA, at every corner and at -40, 27 and 125 C. It judges nothing. Its note in doc/ and the datasheet's string section say where the equation holds, and `make test` fails if a rerun moves them.
 
@@ -88,7 +88,7 @@ The study check's time is that of `make study-check` run alone afterwards on the
 | layout/ | one Magic Tcl script per cell, shared procedures in layout/lib/ |
 | schematic/ | hand-written SPICE subcircuits, port order equal to the LEF pin order |
 | lef/ | committed LEF, generated by oltrig.lef |
-| oltrig/ | Python package: the kit's layer table, the GDS, LEF, SPICE netlist and raw-file readers, the stress checker, the pad sweep, the joining of two extracted cells into one, the turn-on reading and reference builder, Eq. (1) with the unit's reading, the LEF writer, the extraction and its netgen match, the pad capacitance and the finger's layout checks |
+| oltrig/ | Python package: the kit's layer table, the GDS, LEF, SPICE netlist and raw-file readers, the stress checker with its transient mode, the pad sweep, the joining of two extracted cells into one, the floating well read from the GDS, the turn-on reading and reference builder, Eq. (1) with the unit's reading, the LEF writer, the extraction and its netgen match, the pad capacitance and the finger's layout checks |
 | benches/ | signoff command benches, and the trigger cells' stated designs |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
 | study/ | short studies (the second review's cases, the series-device alternatives, the diode unit size, Eq. (1) against the extracted strings) and the generators of the datasheet's trigger and pull-up tables and plots and of the finger's picture |

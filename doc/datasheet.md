@@ -310,7 +310,9 @@ In operation the largest DC current of a trigger cell is its pad current at 5.5 
 
 ## Pull-up
 
-oltrig_pullup is the pad's pull-up with its N-well self-bias and gate tracking, after Pelgrom and Dijkmans ("A 3/5 V compatible I/O buffer", IEEE JSSC, 1995). An HV pMOS of 80/0.5 um pulls the pad to iovdd. Its bulk is a floating well. With the pad below VDDIO the well is held at iovdd through XWELL_SUPPLY, and once the pad rises above VDDIO by a threshold XWELL_PAD ties the well to the pad. XTRACK then pulls the pull-up's gate to the pad, so the pull-up stays off and no pMOS junction or channel conducts from the pad to iovdd. The predriver drives the gate through a pass gate. Its nMOS passes a low drive at any pad voltage. Its pMOS passes a high drive while the pad is low and opens once the pad approaches VDDIO, so a gate that tracks the pad is never pulled back to the drive.
+oltrig_pullup is the pad's pull-up with its N-well self-bias and gate tracking, after Pelgrom and Dijkmans ("A 3/5 V compatible I/O buffer", IEEE JSSC, 1995). An HV pMOS of 80/0.5 um pulls the pad to iovdd. Its bulk is a floating well. With the pad below VDDIO the well is held at iovdd through XWELL_SUPPLY, and once the pad rises above VDDIO by a threshold XWELL_PAD ties the well to the pad. XTRACK then pulls the pull-up's gate to the pad, so the pull-up stays off and no pMOS junction or channel conducts from the pad to iovdd. The predriver drives the gate through a pass gate. Its nMOS passes a low drive at any pad voltage. Its pMOS, XPASS_P, passes a high drive while the pad is low and opens once the pad approaches VDDIO, so a gate that tracks the pad is never pulled back to the drive.
+
+With the pad near VDDIO neither device of that pass gate brings a released gate above VDDIO - VTN, and the pull-up would stay partly on. A second pass pMOS, XPASS_SENSE, therefore takes its gate from an inner node, sense. While the pull-up is on, XRESET pulls sense down to the low gate, and sense keeps that level when the drive goes high, so XPASS_SENSE takes the gate the rest of the way to VDDIO. Once the pad rises above VDDIO by a threshold, XSENSE lifts sense to the well, which opens XPASS_SENSE before XTRACK lifts the gate. When the pad falls again, XSENSE_DOWN returns sense to iovdd, so sense is not left above the pad by more than a threshold when the drive next goes low.
 
 The cell is 80.00 x 56.24 um and fills the pad-side N-well band of the pad-ring template (y 5.38 to 61.62 in the pad). Its N-well, N+ tap and Metal1 meet both side edges at the template's heights and carry iovdd, so a neighbouring kit cell's band joins them. The floating well sits in a hole of that iovdd well inside a closed P+ ring on iovss, which also holds the pass nMOS. The two wells stand 2.04 um apart.
 
@@ -331,10 +333,14 @@ The cell is 80.00 x 56.24 um and fills the pad-side N-well band of the pad-ring 
 | XTRACK | sg13_hv_pmos | 4 / 0.5 | pad to gate, gate on iovdd |
 | XPASS_P | sg13_hv_pmos | 4 / 0.5 | drive to gate, gate on pad |
 | XPASS_N | sg13_hv_nmos | 4 / 0.6 | drive to gate, gate on iovdd, body on iovss |
+| XPASS_SENSE | sg13_hv_pmos | 2 / 0.5 | drive to gate, gate on sense |
+| XRESET | sg13_hv_pmos | 2 / 0.5 | sense to gate, gate on gate |
+| XSENSE | sg13_hv_pmos | 2 / 0.5 | well to sense, gate on iovdd |
+| XSENSE_DOWN | sg13_hv_pmos | 2 / 0.5 | iovdd to sense, gate on pad |
 
 One 10 um finger sources 61 uA per um at VDDIO - 0.4 V (tt, 27 C, VDDIO 3.3 V, gate at 0 V), so 80 um gives the 4 mA drive class with margin for the corners and the wiring.
 
-The drive must stay high, with the pull-up off, while the pad is held above VDDIO from outside. A low drive then pulls the gate down against XTRACK and puts up to the full pad voltage across XPASS_P's oxide. That case is contention and not an operating point, and the pad's predriver holds the drive off until the pad has come down (the turnaround of the pad).
+The drive must stay high, with the pull-up off, while the pad is above VDDIO. A low drive then pulls the gate down against XTRACK and puts up to the full pad voltage across XPASS_P's oxide. That case is contention and not an operating point. The pull-up cannot bring such a pad down itself, because XTRACK holds its gate at the pad, so a released bus at 5.5 V stays there with the drive high. Another path, the pad's stack, must first bring the pad to VDDIO, and only then may the drive go low (the turnaround of the pad, whose rows cover that sequence).
 
 ### Figures
 
@@ -360,19 +366,19 @@ The bench (benches/pullup_dc.py) runs on the netlist that `signoff extract` writ
 
 The bench also sweeps the pad from 0 to 12 V with the drive high and keeps the well and gate voltages for the plot below.
 
-Magic extracts no diode for the floating well's junction to the substrate, so well_lag_v leaves out the well's own leakage. By hand, from the pnpMPA base well's leakage in the Eq. (1) study (at most 173 pA at 1 V and 125 C for 8.5 um2), the 232 um2 floating well leaks about 5 nA at 125 C. XWELL_PAD, on with 2.2 V or more across its gate, drops well under 1 mV at that current.
+Magic extracts no junction for the floating well, so every bench that holds the pull-up adds one from the well to iovss. The bench reads the drawn well from the GDS (oltrig/well.py), 18.84 x 15.04 um, and gives its area and perimeter to the kit's ddnwpsub. The kit has no model of a plain N-well to substrate junction, and ddnwpsub is its junction of an N-well over nBuLay, which the DRC deck also puts under a well this wide. Each bench prints the model and the size it used.
 
 ### Results
 
-Every figure below comes from `signoff run signoff/padcells.toml` on the tree of this change, with the runs in build/signoff/padcells/spec, at the three corners and every combination of -40, 27 and 125 C with VDDIO 3.0 and 3.3 V. Every pullup_* row is met.
+Every figure below comes from `signoff run signoff/padcells.toml` on the tree of this change, with the runs in build/signoff/padcells/spec, at the three corners and every combination of -40, 27 and 125 C with VDDIO 3.0 and 3.3 V. Every pullup_* row is met but pullup_edge_stress (see Release and pad edges).
 
 - stress_ratio is 1.000 at VDDIO 3.3 V, from the pull-up and the devices whose gates sit at VDDIO over a pad at 0 V, as in the trigger cells. With the pad at 5.5 V the largest device voltage is 2.50 V, the pad less VDDIO at 3.0 V.
-- The backflow at the tolerance level is at most 5.9 nA (ff, 125 C, VDDIO 3.0 V), against the hot limit of 10 uA, and under 0.03 nA at 27 C and below.
-- The well and the gate follow the pad within 3 uV at 5.5 V. Both lags leave out the well's junction to the substrate, as stated above.
+- The backflow at the tolerance level is at most 6.1 nA (ff, 125 C, VDDIO 3.0 V), against the hot limit of 10 uA, and under 0.03 nA at 27 C and below.
+- With the well's junction in place, the well follows the pad within 5.3 uV at 5.5 V and the gate within 3.3 uV.
 - The pull-up sources 4.91 mA at VDDIO - 0.4 V (tt, 27 C, VDDIO 3.3 V), against the drive row's 4 mA. Over the corners it gives 3.09 mA (ss, 125 C, VDDIO 3.0 V) to 6.68 mA (ff, -40 C, VDDIO 3.3 V). Only the typical corner is bound, as for the kit's own I/O cells.
 - With the drive low against a pad held at 5.5 V, XPASS_P's gate oxide sees the full 5.5 V (contention 1.667 at every corner). The pad must never drive the pull-up on in that state.
 
-The plot shows the well and the gate against the pad with the drive high, from the bench's sweep at tt, 27 C and VDDIO 3.3 V in the same run (`python3 -m study.pullup_datasheet`). Both sit at VDDIO while the pad is below it and follow the pad above it.
+The plot shows the well and the gate against the pad with the drive high, from the bench's sweep at tt, 27 C and VDDIO 3.3 V in the same run (`python3 -m study.pullup_datasheet`). In this slow sweep both sit at VDDIO while the pad is below it and follow the pad above it. On fast edges the well lags, as the next section shows.
 
 ![Well and gate of the pull-up against pad voltage](pullup_tracking.png)
 
@@ -381,25 +387,87 @@ Written by `python3 -m study.pullup_datasheet` from the runs in `build/signoff/p
 
 | Corner | Temp (C) | VDDIO (V) | stress_ratio | backflow (nA) | well lag (uV) | gate lag (uV) | ioh (mA) | contention |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 3.0 | 0.909 | 0.0000493 | 0.0000825 | -0.000866 | 5.15 | 1.667 |
-| tt | -40 | 3.3 | 1.000 | 0.0000267 | -0.000104 | -0.00260 | 5.61 | 1.667 |
-| tt | 27 | 3.0 | 0.909 | 0.00354 | 0.00158 | 0.000582 | 4.50 | 1.667 |
-| tt | 27 | 3.3 | 1.000 | 0.00322 | 0.000809 | 0.000643 | 4.91 | 1.667 |
-| tt | 125 | 3.0 | 0.909 | 2.43 | 2.23 | 0.222 | 3.74 | 1.667 |
-| tt | 125 | 3.3 | 1.000 | 2.35 | 2.26 | 0.244 | 4.09 | 1.667 |
-| ss | -40 | 3.0 | 0.909 | 0.0000231 | 0.00000869 | 0.0000786 | 4.17 | 1.667 |
-| ss | -40 | 3.3 | 1.000 | 0.0000203 | 0.00000736 | 0.000176 | 4.42 | 1.667 |
-| ss | 27 | 3.0 | 0.909 | 0.000911 | 0.000299 | -0.00111 | 3.67 | 1.667 |
-| ss | 27 | 3.3 | 1.000 | 0.000883 | 0.000295 | -0.0447 | 3.91 | 1.667 |
-| ss | 125 | 3.0 | 0.909 | 1.17 | 2.27 | 0.103 | 3.09 | 1.667 |
-| ss | 125 | 3.3 | 1.000 | 1.11 | 2.28 | 0.111 | 3.30 | 1.667 |
-| ff | -40 | 3.0 | 0.909 | 0.00279 | 0.00731 | -0.00140 | 6.08 | 1.667 |
-| ff | -40 | 3.3 | 1.000 | 0.000916 | 0.00249 | 0.0000646 | 6.68 | 1.667 |
-| ff | 27 | 3.0 | 0.909 | 0.0233 | 0.0351 | 0.00113 | 5.26 | 1.667 |
-| ff | 27 | 3.3 | 1.000 | 0.0163 | 0.0162 | 0.00125 | 5.79 | 1.667 |
-| ff | 125 | 3.0 | 0.909 | 5.89 | 2.70 | 0.522 | 4.33 | 1.667 |
-| ff | 125 | 3.3 | 1.000 | 5.71 | 2.68 | 0.578 | 4.76 | 1.667 |
+| tt | -40 | 3.0 | 0.909 | 0.0000527 | 0.0657 | -1.69 | 5.17 | 1.667 |
+| tt | -40 | 3.3 | 1.000 | 0.0000289 | 0.0735 | 0.0000579 | 5.63 | 1.667 |
+| tt | 27 | 3.0 | 0.909 | 0.00364 | 0.0779 | 0.000734 | 4.50 | 1.667 |
+| tt | 27 | 3.3 | 1.000 | 0.00331 | 0.0863 | -0.00477 | 4.91 | 1.667 |
+| tt | 125 | 3.0 | 0.909 | 2.50 | 4.41 | 0.341 | 3.74 | 1.667 |
+| tt | 125 | 3.3 | 1.000 | 2.41 | 4.69 | 0.375 | 4.09 | 1.667 |
+| ss | -40 | 3.0 | 0.909 | 0.0000254 | 0.0801 | 0.000172 | 4.23 | 1.667 |
+| ss | -40 | 3.3 | 1.000 | 0.0000224 | 0.0874 | -0.00519 | 4.48 | 1.667 |
+| ss | 27 | 3.0 | 0.909 | 0.000938 | 0.0923 | -0.000485 | 3.67 | 1.667 |
+| ss | 27 | 3.3 | 1.000 | 0.000908 | 0.101 | -0.0370 | 3.91 | 1.667 |
+| ss | 125 | 3.0 | 0.909 | 1.20 | 4.69 | 0.155 | 3.09 | 1.667 |
+| ss | 125 | 3.3 | 1.000 | 1.14 | 4.91 | 0.167 | 3.30 | 1.667 |
+| ff | -40 | 3.0 | 0.909 | 0.00286 | 0.0631 | -0.0410 | 6.08 | 1.667 |
+| ff | -40 | 3.3 | 1.000 | 0.000941 | 0.0658 | -3.28 | 6.68 | 1.667 |
+| ff | 27 | 3.0 | 0.909 | 0.0240 | 0.103 | 0.00170 | 5.26 | 1.667 |
+| ff | 27 | 3.3 | 1.000 | 0.0168 | 0.0917 | 0.00182 | 5.79 | 1.667 |
+| ff | 125 | 3.0 | 0.909 | 6.06 | 4.97 | 0.815 | 4.33 | 1.667 |
+| ff | 125 | 3.3 | 1.000 | 5.87 | 5.21 | 0.902 | 4.76 | 1.667 |
 <!-- END PULLUP TABLE -->
+
+### Release and pad edges
+
+The release bench (benches/pullup_release.py) runs transients on the same netlist, with the well's junction, from the operating point with the drive low. The pad is held through 1 Ohm at VDDIO - 0.4 V in one run and at VDDIO - 0.2 V in the other. Each run has the same sequence:
+
+| Time | Event |
+|---|---|
+| 100 ns | the drive rises to VDDIO in 1 ns |
+| 1.101 us | the pad current is read |
+| 1.2 us | the held pad steps to VDDIO + 0.3 V in 1 ns |
+| 2.201 us | the current into iovdd is read |
+
+A third run, edges, holds the drive high and moves the pad from 0 V to 5.5 V in 1 ns at 100 ns and back to 0 V in 1 ns at 1.101 us.
+
+| Figure | Definition |
+|---|---|
+| release_low_na, release_near_na | pad current 1 us after the drive edge, pad held at VDDIO - 0.4 V and VDDIO - 0.2 V, as a magnitude |
+| step_low_na, step_near_na | current into iovdd 1 us after the step, from each released state, as a magnitude |
+| release_na, backflow_na | the larger of the two runs, bound by the rows pullup_release_cold, pullup_release_hot, pullup_release_backflow_cold and pullup_release_backflow_hot |
+| gate_lag_v | VDDIO less the gate at the pad-current read, the larger of the two runs |
+| stress_ratio | largest device voltage over its rating over both release runs, from the stress checker's transient mode, bound by pullup_release_stress |
+| edge_stress_ratio | the same over the edges run, bound by pullup_edge_stress |
+| well_above_v | largest excess of the well over max(pad, VDDIO) in the edges run |
+| well_forward_v | largest excess of the pad over the well in the edges run, the forward bias of the pull-up's drains to the well |
+
+The currents are magnitudes because a released pull-up leaves only leakage and charging currents of either sign.
+
+Every figure below comes from the same `signoff run signoff/padcells.toml`. The released pull-up is fully off at every corner and `at` combination:
+
+- The gate is within 2.2 mV of VDDIO 1 us after release (ff, 125 C, VDDIO 3.0 V), so the pull-up's VGS is near zero.
+- The pad current 1 us after release is at most 1.8 nA at -40 and 27 C (ss, 27 C, VDDIO 3.0 V) and 5.0 nA at 125 C (ff), against 1 uA and 10 uA.
+- After the step to VDDIO + 0.3 V, iovdd takes at most 16.7 nA at -40 and 27 C (ff, 27 C, from VDDIO - 0.2 V) and 88 nA at 125 C (ss, VDDIO 3.3 V), against the same limits.
+- The release runs' stress_ratio is 0.909 at VDDIO 3.0 V and 1.000 at VDDIO 3.3 V, from devices whose gates sit at VDDIO over 0 V.
+
+Before the sense node, the same bench, run with `signoff sim` on the previous layout, gave a gate 0.70 to 1.00 V below VDDIO 1 us after release, a pad current of up to 349 uA (ss, -40 C, VDDIO 3.3 V, pad at VDDIO - 0.2 V) and up to 579 uA into iovdd after the step from that state. The fault sense_reset, which takes XRESET off sense in layout and schematic alike, brings that back, and the row pullup_release_cold must fail on it.
+
+On the edges run the well lags the pad both ways. On the rising edge the pad stands up to 0.57 V above the well (ss, 27 C, VDDIO 3.0 V), so the pull-up's drains forward-bias into the well for a few nanoseconds and charge it. On the falling edge the well stays above max(pad, VDDIO) by up to 1.28 V, and XWELL_SUPPLY and XWELL_PAD bring it down to VDDIO only after the pad has reached 0 V. At VDDIO 3.0 V that leaves every device within 0.949 of its rating. At VDDIO 3.3 V the well is still 18 to 56 mV above VDDIO when the pad reaches 0 V, and XWELL_PAD's drain to source reaches 3.32 to 3.36 V (edge_stress_ratio 1.006 to 1.017) in every run at that supply. The row pullup_edge_stress is missed there and stands on signoff/pending. The pad's own receive-edge row will bind the same edge on the assembled pad.
+
+<!-- BEGIN RELEASE TABLE -->
+Written by `python3 -m study.pullup_datasheet` from the runs in `build/signoff/padcells/spec`.
+
+| Corner | Temp (C) | VDDIO (V) | pad at -0.4 V (nA) | pad at -0.2 V (nA) | iovdd after step from -0.4 V (nA) | iovdd after step from -0.2 V (nA) | gate lag (mV) | stress_ratio | edge stress_ratio | well above (V) | well forward (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 3.0 | 1.26 | 0.00307 | 0.0242 | 0.114 | 0.0282 | 0.909 | 0.935 | 1.15 | 0.55 |
+| tt | -40 | 3.3 | 1.26 | 0.00373 | 0.0237 | 0.0776 | 0.0202 | 1.000 | 1.009 | 0.98 | 0.48 |
+| tt | 27 | 3.0 | 1.60 | 1.58 | 11.2 | 1.46 | 0.0420 | 0.909 | 0.941 | 1.12 | 0.56 |
+| tt | 27 | 3.3 | 1.59 | 1.60 | 11.1 | 1.44 | 0.0315 | 1.000 | 1.013 | 1.05 | 0.48 |
+| tt | 125 | 3.0 | 1.90 | 1.54 | 2.70 | 8.33 | 0.139 | 0.909 | 0.940 | 1.05 | 0.51 |
+| tt | 125 | 3.3 | 1.90 | 1.54 | 2.68 | 11.0 | 0.108 | 1.000 | 1.012 | 1.13 | 0.42 |
+| ss | -40 | 3.0 | 1.34 | 0.00272 | 0.00321 | 0.0928 | 0.0523 | 0.909 | 0.942 | 1.28 | 0.57 |
+| ss | -40 | 3.3 | 1.33 | 0.00303 | 0.00361 | 0.0621 | 0.0310 | 1.000 | 1.012 | 1.12 | 0.47 |
+| ss | 27 | 3.0 | 1.80 | 0.863 | 1.13 | 0.0612 | 0.0438 | 0.909 | 0.949 | 1.24 | 0.57 |
+| ss | 27 | 3.3 | 1.79 | 1.09 | 1.12 | 0.00696 | 0.0320 | 1.000 | 1.017 | 1.08 | 0.48 |
+| ss | 125 | 3.0 | 0.257 | 2.14 | 1.75 | 60.3 | 1.92 | 0.909 | 0.947 | 1.06 | 0.51 |
+| ss | 125 | 3.3 | 0.297 | 2.16 | 1.73 | 88.2 | 1.98 | 1.000 | 1.016 | 1.16 | 0.42 |
+| ff | -40 | 3.0 | 1.17 | 0.0807 | 0.589 | 0.157 | 0.0201 | 0.909 | 0.928 | 1.05 | 0.54 |
+| ff | -40 | 3.3 | 1.17 | 0.135 | 0.586 | 0.115 | 0.0155 | 1.000 | 1.006 | 1.09 | 0.47 |
+| ff | 27 | 3.0 | 0.431 | 1.53 | 0.794 | 16.7 | 0.0974 | 0.909 | 0.934 | 1.17 | 0.55 |
+| ff | 27 | 3.3 | 0.533 | 1.54 | 0.803 | 16.7 | 0.0267 | 1.000 | 1.009 | 0.97 | 0.48 |
+| ff | 125 | 3.0 | 5.00 | 1.23 | 5.01 | 4.98 | 2.16 | 0.909 | 0.933 | 1.01 | 0.50 |
+| ff | 125 | 3.3 | 5.00 | 1.24 | 5.00 | 4.97 | 1.56 | 1.000 | 1.009 | 0.97 | 0.43 |
+<!-- END RELEASE TABLE -->
 
 ### Current density
 
@@ -412,39 +480,39 @@ This is a hand calculation at the largest source current of the run, 6.68 mA (ff
 | pad bar, Metal2, at the middle drain | 4.0 | 3.34 | 0.84 mA/um | 2 mA/um |
 | pad trunk to the bottom edge, Metal2 | 4.0 | 6.68 | 1.67 mA/um | 2 mA/um |
 | iovdd bus onto the tap band, Via1 | 182 cuts | 6.68 | 0.037 mA per cut | 0.4 mA per cut |
-| tap band Metal1 above the hole, towards each side edge | 14.7 | 3.34 | 0.23 mA/um | 1 mA/um |
+| tap band Metal1 above the hole, towards each side edge | 12.0 | 3.34 | 0.28 mA/um | 1 mA/um |
 
 The pad trunk comes closest, at 84 % of the limit. The pull-up's drain current in a short to iovss is larger, but it lasts only as long as the fault, and the limits are averages.
 
 ## Well-fed trigger
 
-In the paper's modified connection the trigger string takes its anode from the pull-up's floating well instead of the pad. The pad reaches the well through XWELL_PAD in normal operation and through the pull-up's drain-to-well junction in an ESD event, so the string adds no capacitance of its own to the pad. The bench wellfed_d6 (benches/wellfed.py) joins the netlists that `signoff extract` writes for oltrig_pullup and oltrig_trigger_d6 into one cell (oltrig/combine.py), with the drive high and the well and gate left to the cell. It measures von_v, leak_na and stress_ratio as the trigger bench does, and the pad capacitance at VDDIO / 2 once with the anode on the well and once on the pad. peak_na is the largest pad current of the sweep up to 5.5 V.
+In the paper's modified connection the trigger string takes its anode from the pull-up's floating well instead of the pad. In a slow pad sweep the pad reaches the well through XWELL_PAD, and in an ESD event through the pull-up's drain-to-well junction, so the string adds no capacitance of its own to the pad. On 1 ns pad edges the well lags the pad (see Release and pad edges). The bench wellfed_d6 (benches/wellfed.py) joins the netlists that `signoff extract` writes for oltrig_pullup and oltrig_trigger_d6 into one cell (oltrig/combine.py), with the drive high and the well and gate left to the cell. It measures von_v, leak_na and stress_ratio as the trigger bench does, and the pad capacitance at VDDIO / 2 once with the anode on the well and once on the pad. peak_na is the largest pad current of the sweep up to 5.5 V.
 
-The well-fed trigger meets every wellfed_* row and our own wellfed_stress row. Its turn-on lies 1 to 40 mV above the pad-fed trigger's, because XWELL_PAD drops only microvolts to a few millivolts at the string's current. Taking the anode off the pad lowers the pad capacitance by 3.6 to 3.9 fF at -40 and 27 C, the string's own junction and wiring, and by up to 28.5 fF at 125 C, where the pad-fed string conducts its hot leakage and adds diffusion capacitance.
+The well-fed trigger meets every wellfed_* row and our own wellfed_stress row. Its turn-on lies 1 to 40 mV above the pad-fed trigger's, because XWELL_PAD drops only microvolts to a few millivolts at the string's current. Taking the anode off the pad lowers the pad capacitance by 3.6 to 3.9 fF at -40 and 27 C, the string's own junction and wiring, and by up to 28.6 fF at 125 C, where the pad-fed string conducts its hot leakage and adds diffusion capacitance.
 
-At 125 C the pad current of the well-fed trigger has a peak just above VDDIO, where the well's supply passes from XWELL_SUPPLY to XWELL_PAD and the string's hot leakage is drawn from the pad through the pull-up's drain junction. It reaches 2.1 uA (ff, VDDIO 3.3 V), under the 10 uA of the hot rows, and falls back to the leakage at 5.5 V. A current level of 1 uA would be crossed twice there, so our stress row runs at the hot level of 10 uA at every temperature.
+At 125 C the pad current of the well-fed trigger has a peak just above VDDIO, where the well's supply passes from XWELL_SUPPLY to XWELL_PAD and the string's hot leakage is drawn from the pad through the pull-up's drain junction. It reaches 2.4 uA (ff, VDDIO 3.3 V), under the 10 uA of the hot rows, and falls back to the leakage at 5.5 V. A current level of 1 uA would be crossed twice there, so our stress row runs at the hot level of 10 uA at every temperature.
 
 <!-- BEGIN WELLFED TABLE -->
 Written by `python3 -m study.pullup_datasheet` from the runs in `build/signoff/padcells/spec`.
 
 | Corner | Temp (C) | VDDIO (V) | von (V) | leak (nA) | peak (nA) | well lag (uV) | pad cap (fF) | pad-fed cap (fF) | stress_ratio | pad-fed von (V) | pad-fed leak (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 3.0 | 8.53 | 0.201 | 0.201 | 0.600 | 72.2 | 75.8 | 0.909 | 8.53 | 0.201 |
-| tt | -40 | 3.3 | 8.83 | 0.201 | 0.210 | 0.673 | 71.7 | 75.3 | 1.000 | 8.83 | 0.201 |
-| tt | 27 | 3.0 | 7.59 | 0.965 | 1.14 | 3.32 | 72.5 | 76.2 | 0.909 | 7.59 | 0.961 |
-| tt | 27 | 3.3 | 7.89 | 0.964 | 1.61 | 3.72 | 71.9 | 75.7 | 1.000 | 7.88 | 0.961 |
-| tt | 125 | 3.0 | 6.61 | 344 | 636 | 1433 | 73.1 | 87.8 | 0.909 | 6.58 | 341 |
-| tt | 125 | 3.3 | 6.91 | 326 | 671 | 1523 | 72.5 | 92.2 | 1.000 | 6.88 | 324 |
-| ss | -40 | 3.0 | 8.64 | 0.139 | 0.139 | 0.506 | 73.7 | 77.5 | 0.909 | 8.64 | 0.139 |
-| ss | -40 | 3.3 | 8.94 | 0.139 | 0.139 | 0.553 | 73.2 | 76.9 | 1.000 | 8.93 | 0.139 |
-| ss | 27 | 3.0 | 7.73 | 0.510 | 0.538 | 2.12 | 74.1 | 77.9 | 0.909 | 7.73 | 0.509 |
-| ss | 27 | 3.3 | 8.03 | 0.510 | 0.708 | 2.32 | 73.5 | 77.3 | 1.000 | 8.03 | 0.509 |
-| ss | 125 | 3.0 | 6.84 | 122 | 185 | 607 | 74.7 | 85.6 | 0.909 | 6.80 | 121 |
-| ss | 125 | 3.3 | 7.14 | 106 | 190 | 579 | 74.1 | 86.5 | 1.000 | 7.10 | 105 |
-| ff | -40 | 3.0 | 8.43 | 0.290 | 0.290 | 0.734 | 70.6 | 74.2 | 0.909 | 8.43 | 0.287 |
-| ff | -40 | 3.3 | 8.73 | 0.288 | 0.362 | 0.826 | 70.2 | 73.7 | 1.000 | 8.73 | 0.287 |
-| ff | 27 | 3.0 | 7.45 | 1.75 | 1.91 | 5.14 | 70.9 | 74.6 | 0.909 | 7.45 | 1.73 |
-| ff | 27 | 3.3 | 7.75 | 1.75 | 2.90 | 5.81 | 70.4 | 74.1 | 1.000 | 7.75 | 1.73 |
-| ff | 125 | 3.0 | 6.40 | 886 | 1679 | 3199 | 71.6 | 90.4 | 0.909 | 6.38 | 880 |
-| ff | 125 | 3.3 | 6.70 | 866 | 2143 | 3536 | 71.0 | 99.5 | 1.000 | 6.67 | 861 |
+| tt | -40 | 3.0 | 8.53 | 0.223 | 0.248 | 0.666 | 76.1 | 79.7 | 0.909 | 8.53 | 0.201 |
+| tt | -40 | 3.3 | 8.83 | 0.223 | 0.306 | 0.746 | 75.6 | 79.2 | 1.000 | 8.83 | 0.201 |
+| tt | 27 | 3.0 | 7.59 | 0.987 | 1.31 | 3.40 | 76.4 | 80.1 | 0.909 | 7.59 | 0.961 |
+| tt | 27 | 3.3 | 7.89 | 0.986 | 1.84 | 3.81 | 75.8 | 79.6 | 1.000 | 7.88 | 0.961 |
+| tt | 125 | 3.0 | 6.61 | 344 | 718 | 1435 | 76.9 | 91.6 | 0.909 | 6.58 | 341 |
+| tt | 125 | 3.3 | 6.91 | 327 | 760 | 1526 | 76.4 | 96.0 | 1.000 | 6.88 | 324 |
+| ss | -40 | 3.0 | 8.64 | 0.161 | 0.161 | 0.586 | 77.5 | 81.2 | 0.909 | 8.64 | 0.139 |
+| ss | -40 | 3.3 | 8.94 | 0.161 | 0.161 | 0.641 | 77.0 | 80.7 | 1.000 | 8.93 | 0.139 |
+| ss | 27 | 3.0 | 7.73 | 0.532 | 0.667 | 2.21 | 77.8 | 81.7 | 0.909 | 7.73 | 0.509 |
+| ss | 27 | 3.3 | 8.03 | 0.532 | 0.860 | 2.42 | 77.3 | 81.1 | 1.000 | 8.03 | 0.509 |
+| ss | 125 | 3.0 | 6.84 | 122 | 208 | 609 | 78.4 | 89.3 | 0.909 | 6.80 | 121 |
+| ss | 125 | 3.3 | 7.14 | 107 | 214 | 581 | 77.8 | 90.3 | 1.000 | 7.10 | 105 |
+| ff | -40 | 3.0 | 8.43 | 0.312 | 0.374 | 0.791 | 74.7 | 78.3 | 0.909 | 8.43 | 0.287 |
+| ff | -40 | 3.3 | 8.73 | 0.310 | 0.496 | 0.889 | 74.2 | 77.8 | 1.000 | 8.73 | 0.287 |
+| ff | 27 | 3.0 | 7.45 | 1.78 | 2.12 | 5.21 | 74.9 | 78.6 | 0.909 | 7.45 | 1.73 |
+| ff | 27 | 3.3 | 7.75 | 1.77 | 3.18 | 5.89 | 74.5 | 78.2 | 1.000 | 7.75 | 1.73 |
+| ff | 125 | 3.0 | 6.40 | 886 | 1902 | 3202 | 75.6 | 94.3 | 0.909 | 6.38 | 880 |
+| ff | 125 | 3.3 | 6.70 | 867 | 2448 | 3539 | 75.0 | 103.6 | 1.000 | 6.67 | 861 |
 <!-- END WELLFED TABLE -->
