@@ -67,18 +67,18 @@ The machine image provides Magic, Netgen, ngspice, KLayout with its Python modul
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from `bash .ci/run` on a clean clone of a556969, held to two cores with `taskset -c 0,1` on an 8-core machine. The sign-off time is the run's time for tests and sign-off less the times of pytest and of the study check.
+CI must end within 60 minutes on a 2-core machine. The times below come from `bash .ci/run` on a clean clone of 0f95ca1, held to two cores with `taskset -c 0,1` on an 8-core machine. The sign-off time is the run's time for tests and sign-off less the times of pytest and of the study check.
 
 | Stage | Time (s) |
 |---|---|
-| apt and pip install | 28 |
-| layout build, LEF and our extraction | 9 |
-| pytest (layer table, GDS and LEF readers, LEF writer, template measurement, stress checker, pad sweep, joining of cells, benches, turn-on reading, Eq. (1) and its study, extraction and its match, finger layout checks, datasheet generators) | 181 |
-| Eq. (1) study check | 8 |
-| sign-off, the fault runs included | 337 |
-| whole .ci/run | 563 |
+| apt and pip install | 18 |
+| layout build, LEF and our extraction | 5 |
+| pytest (layer table, GDS and LEF readers, LEF writer, template measurement, stress checker and its transient mode, pad sweep, joining of cells, floating well, benches, turn-on reading, Eq. (1) and its study, extraction and its match, finger layout checks, datasheet generators) | 143 |
+| Eq. (1) study check | 6 |
+| sign-off, the fault runs included | 325 |
+| whole .ci/run | 497 |
 
-The study check's time is that of `make study-check` run alone afterwards on the same clone and cores (7.5 s). In the sign-off, signoff's logic check, which runs the DC benches, took 248 s, the three fault runs 45 s and drc 30 s for all six cells. Run alone with `signoff sim` on the same clone and cores, the pull-up's bench took 37 s for its 19 runs and the well-fed bench 47 s for its 30 runs, each with its netlist extraction. The earlier runs of this table (on 0afaefa) gave 223 s for the benches of the finger, the array and the trigger cells. signoff's three DRC decks, run alone on one GDS at a time on two cores with the GDS files of d88fcbe, took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each), so most of such a run is the decks' own start-up.
+The study check's time is that of `make study-check` run alone afterwards on the same clone and cores (5.8 s). In the sign-off, signoff's logic check took 174 s, its spec check 242 s, the four fault runs 82 s and drc 15 s for all six cells. The checks run side by side, so these times add up to more than the sign-off's. Run alone with `signoff sim` on the same clone and cores, each with its netlist extraction, the pull-up's DC bench took 28 s for its 19 runs, the release bench 37 s for its 18 runs and the well-fed bench 37 s for its 30 runs. The earlier runs of this table (on 0afaefa) gave 223 s for the benches of the finger, the array and the trigger cells. signoff's three DRC decks, run alone on one GDS at a time on two cores with the GDS files of d88fcbe, took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each), so most of such a run is the decks' own start-up.
 
 ## Repository
 
