@@ -243,16 +243,25 @@ def write_deck(path, header, netlist, cell, ports, point, elements=()):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_point(folder, header, netlist, cell, ports, point, index, elements=()):
-    deck = folder / f"stress_{index}.sp"
+# A result left by an earlier run is removed first, so a run that writes
+# none cannot be read as passing.
+def simulate(deck, name, run, write, read):
     raw = deck.with_suffix(".raw")
     raw.unlink(missing_ok=True)
-    write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, point, elements)
+    write(deck)
     try:
-        run_deck(deck, point.name, "the operating point")
+        run_deck(deck, name, run)
     except SpiceError as error:
         raise StressError(str(error)) from None
-    return read_raw(raw, "Operating Point")
+    return read(raw)
+
+
+def run_point(folder, header, netlist, cell, ports, point, index, elements=()):
+    return simulate(
+        folder / f"stress_{index}.sp", point.name, "the operating point",
+        lambda deck: write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, point, elements),
+        lambda raw: read_raw(raw, "Operating Point"),
+    )
 
 
 def read_raw(path, plot):
@@ -382,15 +391,11 @@ def read_transient(path, run):
 
 
 def run_transient(folder, header, netlist, cell, ports, run, index, options=()):
-    deck = folder / f"transient_{index}.sp"
-    raw = deck.with_suffix(".raw")
-    raw.unlink(missing_ok=True)
-    write_transient_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, run, options)
-    try:
-        run_deck(deck, run.name, "the transient")
-    except SpiceError as error:
-        raise StressError(str(error)) from None
-    return read_transient(raw, run)
+    return simulate(
+        folder / f"transient_{index}.sp", run.name, "the transient",
+        lambda deck: write_transient_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, run, options),
+        lambda raw: read_transient(raw, run),
+    )
 
 
 # Each device's largest voltage of each pair over the run, with its instant.
