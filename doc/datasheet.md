@@ -312,7 +312,7 @@ In operation the largest DC current of a trigger cell is its pad current at 5.5 
 
 oltrig_pullup is the pad's pull-up with its N-well self-bias and gate tracking, after Pelgrom and Dijkmans ("A 3/5 V compatible I/O buffer", IEEE JSSC, 1995). An HV pMOS of 80/0.5 um pulls the pad to iovdd. Its bulk is a floating well. With the pad below VDDIO the well is held at iovdd through XWELL_SUPPLY, and once the pad rises above VDDIO by a threshold XWELL_PAD ties the well to the pad. XTRACK then pulls the pull-up's gate to the pad, so the pull-up stays off and no pMOS junction or channel conducts from the pad to iovdd. The predriver drives the gate through a pass gate. Its nMOS passes a low drive at any pad voltage. Its pMOS, XPASS_P, passes a high drive while the pad is low and opens once the pad approaches VDDIO, so a gate that tracks the pad is never pulled back to the drive.
 
-With the pad near VDDIO neither device of that pass gate brings a released gate above VDDIO - VTN, and the pull-up would stay partly on. A second pass pMOS, XPASS_SENSE, therefore takes its gate from an inner node, sense. While the pull-up is on, XRESET pulls sense down to the low gate, and sense keeps that level when the drive goes high, so XPASS_SENSE takes the gate the rest of the way to VDDIO. Once the pad rises above VDDIO by a threshold, XSENSE lifts sense to the well, which opens XPASS_SENSE before XTRACK lifts the gate. When the pad falls again, XSENSE_DOWN returns sense to iovdd, so sense is not left above the pad by more than a threshold when the drive next goes low.
+With the pad near VDDIO neither device of that pass gate brings a released gate above VDDIO - VTN, and the pull-up would stay partly on. A second pass pMOS, XPASS_SENSE, therefore takes its gate from an inner node, sense. While the pull-up is on, XRESET pulls sense down to the low gate, and sense keeps that level when the drive goes high, so XPASS_SENSE takes the gate the rest of the way to VDDIO. Once the pad rises above VDDIO by a threshold, XSENSE lifts sense to the well, which opens XPASS_SENSE before XTRACK lifts the gate. When the pad falls again, XSENSE_DOWN pulls sense down behind it, to a threshold above the pad and at the lowest to iovdd, so sense does not keep the tolerance level once the pad has come down.
 
 The cell is 80.00 x 56.24 um and fills the pad-side N-well band of the pad-ring template (y 5.38 to 61.62 in the pad). Its N-well, N+ tap and Metal1 meet both side edges at the template's heights and carry iovdd, so a neighbouring kit cell's band joins them. The floating well sits in a hole of that iovdd well inside a closed P+ ring on iovss, which also holds the pass nMOS. The two wells stand 2.04 um apart.
 
