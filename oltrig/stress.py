@@ -213,13 +213,17 @@ def read_devices(netlist, cell):
 
 # SIMULATION
 
-def write_deck(path, header, netlist, cell, ports, point, elements=()):
-    missing = [port for port in ports if port not in point.voltages]
-    unknown = [node for node in point.voltages if node not in ports]
+def check_ports(given, ports, cell, what, kind):
+    missing = [port for port in ports if port not in given]
+    unknown = [node for node in given if node not in ports]
     if missing:
-        raise StressError(f"point {point.name} gives no voltage to {', '.join(missing)}")
+        raise StressError(f"{what} gives no {kind} to {', '.join(missing)}")
     if unknown:
-        raise StressError(f"point {point.name} drives {', '.join(unknown)}, not ports of {cell}")
+        raise StressError(f"{what} drives {', '.join(unknown)}, not ports of {cell}")
+
+
+def write_deck(path, header, netlist, cell, ports, point, elements=()):
+    check_ports(point.voltages, ports, cell, f"point {point.name}", "voltage")
 
     lines = [
         f"stress check of {cell} at {point.name}",
@@ -334,12 +338,7 @@ def check(netlist, cell, header, points, folder, elements=()):
 # step, so a run holds at least stop / step points.
 
 def write_transient_deck(path, header, netlist, cell, ports, run, options=()):
-    missing = [port for port in ports if port not in run.sources]
-    unknown = [node for node in run.sources if node not in ports]
-    if missing:
-        raise StressError(f"run {run.name} gives no source to {', '.join(missing)}")
-    if unknown:
-        raise StressError(f"run {run.name} drives {', '.join(unknown)}, not ports of {cell}")
+    check_ports(run.sources, ports, cell, f"run {run.name}", "source")
     if not (run.step > 0 and run.stop > run.step):
         raise StressError(f"run {run.name} has step {run.step} s and stop {run.stop} s")
 
