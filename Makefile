@@ -29,7 +29,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 PEX_CELLS := oltrig_stack_finger oltrig_stack_array
 PEX := $(PEX_CELLS:%=build/pex/%.spice)
 
-.PHONY: all setup views lvs-extracted study study-check signoff test update-lef clean
+.PHONY: all setup views lvs-extracted study study-check pad-study signoff test update-lef clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -86,6 +86,15 @@ study: $(EXTRACTED) $(VENV)/.done
 
 study-check: $(EXTRACTED) $(VENV)/.done
 	$(PYTHON) -m study.string_drop --check
+
+# PAD CIRCUIT STUDY
+# The schematic study of the bidirectional pad runs about 110 transients of
+# the whole pad over every corner, so it stays out of `make test`. It
+# rewrites the tables of doc/pad_circuit.md.
+PAD_STUDY_JOBS ?= 2
+
+pad-study: build/gds/oltrig_pullup.gds $(VENV)/.done
+	$(PYTHON) -m study.pad_circuit --jobs $(PAD_STUDY_JOBS)
 
 # SIGN-OFF
 # The well-fed bench runs on the trigger's netlist from signoff and takes the

@@ -281,3 +281,54 @@ pending list.
        low, from any earlier state, tested by a transient that drops VDD with
        c2p_en high. Rows ``pad_collapse_cold`` and ``pad_collapse_hot``.
        Open with the pad.
+
+Pad circuit review
+------------------
+
+The pad's circuit was chosen by the schematic study of ``doc/pad_circuit.md``
+(``make pad-study``) before its layout. The plan's findings R12 to R14 bind
+it, and one reviewer, given only the pad's requirements and the design note,
+worked cases at the worst corners by transient runs. Each row gives the
+failing case, its severity, the fix or the reason for none, and the run that
+covers it. The study's runs are named by their bench and corner, for example
+``turnaround_low ss_-40_3.0``, in ``build/study/pad_circuit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 29 7 29 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R12
+     - The driver enabled low onto a released 5.5 V bus with 50 pF. With
+       the top gate at VDDIO the top device carries more than leakage only
+       with more than 3.3 V from drain to source at VDDIO 3.0 V.
+     - high
+     - A bus seen above VDDIO sets the hold latch. The driver then pumps the
+       top gate up by about a quarter of VDDIO, and after 60 ns sinks a
+       mirrored current of about 100 uA until the pad is below 2.5 V. Only
+       then does the stack turn fully on.
+     - ``turnaround_low`` at every corner. The same bench with the pump
+       capacitor on iovss (``turnaround_unpumped``) misses at every corner
+       it was run at.
+   * - R13
+     - A 1 ns receive edge from a long low to 5.5 V leaves the top device
+       above 3.3 V from drain to source at VDDIO 3.0 V.
+     - high
+     - The top-gate bias lets the top devices' channel charge lift the top
+       gate on a rising pad, held to about VDDIO + |VTP| by a clamp diode
+       and 1 pF of MIM, and brings it back to VDDIO through a 10 MOhm bleed.
+     - ``receive_edge``, runs ``rise`` and ``from_vddio``, at every corner.
+       Row ``pad_edge_stress``, open with the pad.
+   * - R14
+     - The driver enabled high onto the same bus pulls the pull-up gate to
+       0 V with the pad at 5.5 V.
+     - high
+     - With hold set, a driver enabled high takes the same careful sequence
+       as one enabled low and turns the pull-up on only once the pad is
+       below 2.5 V.
+     - ``turnaround_high`` at every corner. Row
+       ``pad_turnaround_high_stress``, open with the pad.

@@ -222,7 +222,7 @@ def check_ports(given, ports, cell, what, kind):
         raise StressError(f"{what} drives {', '.join(unknown)}, not ports of {cell}")
 
 
-def write_deck(path, header, netlist, cell, ports, point, elements=()):
+def write_deck(path, header, netlist, cell, ports, point, elements=(), options=()):
     check_ports(point.voltages, ports, cell, f"point {point.name}", "voltage")
 
     lines = [
@@ -239,6 +239,7 @@ def write_deck(path, header, netlist, cell, ports, point, elements=()):
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
+        *options,
         "op",
         f"write {path.with_suffix('.raw').name}",
         ".endc",
@@ -260,10 +261,10 @@ def simulate(deck, name, run, write, read):
     return read(raw)
 
 
-def run_point(folder, header, netlist, cell, ports, point, index, elements=()):
+def run_point(folder, header, netlist, cell, ports, point, index, elements=(), options=()):
     return simulate(
         folder / f"stress_{index}.sp", point.name, "the operating point",
-        lambda deck: write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, point, elements),
+        lambda deck: write_deck(deck, Path(header).resolve(), Path(netlist).resolve(), cell, ports, point, elements, options),
         lambda raw: read_raw(raw, "Operating Point"),
     )
 
@@ -324,11 +325,11 @@ def prepare(netlist, cell, header, items, folder, kind):
     return ports, devices, folder
 
 
-def check(netlist, cell, header, points, folder, elements=()):
+def check(netlist, cell, header, points, folder, elements=(), options=()):
     ports, devices, folder = prepare(netlist, cell, header, points, folder, "operating point")
     results = {}
     for index, point in enumerate(points, start=1):
-        results[point.name] = run_point(folder, header, netlist, cell, ports, point, index, elements)
+        results[point.name] = run_point(folder, header, netlist, cell, ports, point, index, elements, options)
     return evaluate(devices, ports, results)
 
 

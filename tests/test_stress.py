@@ -314,3 +314,12 @@ def test_failed_transient_fails(tmp_path, spice_models):
 def test_bad_transient_runs_fail(tmp_path, header, runs, message):
     with pytest.raises(StressError, match=message):
         check_transient(CASES / "single.spice", "hv_nmos_case", header, runs, tmp_path / "run")
+
+
+# SIMULATOR OPTIONS
+
+def test_options_reach_the_operating_point(tmp_path, header):
+    point = Point("case", {"d": 3.0, "s": 0.0, "b": 0.0})
+    result = check(CASES / "floating.spice", "floating_gate", header, [point], tmp_path / "run", options=("option rshunt=1e12",))
+    assert "option rshunt=1e12" in (tmp_path / "run" / "stress_1.sp").read_text()
+    assert result.find("X1", "vds", "case").volts == pytest.approx(3.0)

@@ -13,7 +13,7 @@ Over-voltage-tolerant I/O pad cells for IHP SG13G2. The pads accept 5 V signals 
 | oltrig_trigger_d8 | the same with 8 diodes, 40.88 x 24.08 um | anode, trig, iovdd, iovss |
 | oltrig_pullup | HV pMOS pull-up of 80/0.5 um in a floating N-well, with the well-bias pair, the gate-tracking pMOS, the pass gate from the predriver and a second pass pMOS on a pad-sense node that turns the pull-up fully off on release, inside an iovss P+ ring in a hole of the iovdd tap band, 80 x 56.24 um to fill the template's pad-side N-well band | pad, drive, gate, well, iovdd, iovss |
 
-The cells still to come are the rows of signoff/pending.
+The cells still to come are the rows of signoff/pending. The bidirectional pad, oltrig_pad_inout_4ma, has its schematic (schematic/oltrig_pad_inout_4ma.spice and the subcircuits it places) and its design note, doc/pad_circuit.md, but no layout yet.
 
 Each LEF is written by oltrig.lef from the GDS and the schematic's .subckt line. A port is a Magic port label, that is text with a pin box, on a metal of the cell's top level. The pin holds all metal joined to that label, vias included, as one PORT, and metal of no port goes to OBS. The writer stops on a port label that the schematic lacks, on a schematic port with no port label or with a plain label only, on a port labelled on two unjoined pieces of metal and on a coordinate off the 1 nm grid. It reads its own output back before it writes the file.
 
@@ -42,6 +42,8 @@ The trigger benches, benches/trigger.py, sweep the pad (anode) from 0 to 12 V in
 
 The pull-up's bench, benches/pullup_dc.py, leaves gate and well to the cell and solves six points: the pad at 0 V, VDDIO and V_tol with the drive high (pull-up off), the pad at 0 V and VDDIO with the drive low, and the pad at VDDIO - 0.4 V with the drive low for ioh_ma. It prints stress_ratio over those points, backflow_na (current from the pad into iovdd at V_tol), well_lag_v and gate_lag_v (pad less well and less gate at V_tol) and contention_ratio, the stress with the drive low against a pad held at V_tol, which is not an operating point and is not bound. The release bench, benches/pullup_release.py, is a transient run of the same netlist. The pull-up starts on, with the pad held through 1 Ohm at VDDIO - 0.4 V or VDDIO - 0.2 V, and the drive goes high in 1 ns. It prints the pad current 1 us later and the current into iovdd 1 us after the held pad steps to VDDIO + 0.3 V, each as a magnitude, with the larger of the two runs as release_na and backflow_na, and stress_ratio over both runs from the stress checker's transient mode, which takes each device's largest voltage over a run with its instant. A third run moves the pad from 0 V to V_tol and back in 1 ns with the drive high and prints edge_stress_ratio and how far the well stays above max(pad, VDDIO) and below the pad. Every bench that holds the pull-up adds the floating well's junction to the substrate, the kit's ddnwpsub sized from the drawn well in the GDS (oltrig/well.py), and prints which model it uses and why. The well-fed bench, benches/wellfed.py, joins the pull-up's netlist to the 6-diode trigger's with the string's anode on the pull-up's well (oltrig/combine.py) and prints von_v, leak_na, peak_na (the largest pad current up to V_tol), stress_ratio and the pad capacitance at VDDIO / 2 with the anode on the well and on the pad.
 
+The pad's schematic study, study/pad_circuit/, flattens the pad's schematics into one netlist (oltrig/flatten.py) and runs the receive edge, the turnaround in both directions, the supply collapse and the DC points at every corner with the stress checker, the delays beside the kit's sg13g2_IOPadInOut4mA (read from its typical Liberty by oltrig/liberty_reader.py) and the pad capacitance. It writes the tables of doc/pad_circuit.md and runs only with `make pad-study`, not in CI.
+
 The Eq. (1) study, study/string_drop.py, compares the paper's string-drop equation with ngspice DC sweeps of the three extracted strings from 1 nA to 10 mA, at every corner and at -40, 27 and 125 C. It judges nothing. Its note in doc/ and the datasheet's string section say where the equation holds, and `make test` fails if a rerun moves them.
 
 ## Commands
@@ -54,6 +56,7 @@ The Eq. (1) study, study/string_drop.py, compares the paper's string-drop equati
 | `make lvs-extracted` | matches our extraction of the finger and the array against the schematic with netgen |
 | `make study` | runs the Eq. (1) study on the trigger cells' extracted strings and rewrites its note, plot and datasheet table |
 | `make study-check` | runs the same study into build/study and fails if a voltage of its note or datasheet table moved by more than 0.1 mV, or if anything else in them changed |
+| `make pad-study` | runs the pad's schematic study with `PAD_STUDY_JOBS` workers (2 unless set) and rewrites the tables of doc/pad_circuit.md |
 | `make update-lef` | copies the rebuilt LEF files into lef/ after a layout change |
 | `make clean` | removes build/ |
 
@@ -86,11 +89,11 @@ The study check's time is that of `make study-check` run alone afterwards on the
 |---|---|
 | template/ | pad-ring template numbers, the script that measures them from the kit and its Magic probe |
 | layout/ | one Magic Tcl script per cell, shared procedures in layout/lib/ |
-| schematic/ | hand-written SPICE subcircuits, port order equal to the LEF pin order |
+| schematic/ | hand-written SPICE subcircuits, port order equal to the LEF pin order where a cell has a LEF |
 | lef/ | committed LEF, generated by oltrig.lef |
-| oltrig/ | Python package: the kit's layer table, the GDS, LEF, SPICE netlist and raw-file readers, the stress checker with its transient mode, the pad sweep, the joining of two extracted cells into one, the floating well read from the GDS, the turn-on reading and reference builder, Eq. (1) with the unit's reading, the LEF writer, the extraction and its netgen match, the pad capacitance and the finger's layout checks |
+| oltrig/ | Python package: the kit's layer table, the GDS, LEF, SPICE netlist and raw-file readers, the stress checker with its transient mode, the pad sweep, the joining of two extracted cells into one, the floating well read from the GDS, the turn-on reading and reference builder, Eq. (1) with the unit's reading, the LEF writer, the extraction and its netgen match, the pad capacitance, the finger's layout checks, the flattening of a hierarchy of subcircuits and the kit's Liberty tables |
 | benches/ | signoff command benches, and the trigger cells' stated designs |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
-| study/ | short studies (the second review's cases, the series-device alternatives, the diode unit size, Eq. (1) against the extracted strings) and the generators of the datasheet's trigger and pull-up tables and plots and of the finger's picture |
+| study/ | short studies (the second review's cases, the series-device alternatives, the diode unit size, Eq. (1) against the extracted strings, the pad's circuit) and the generators of the datasheet's trigger and pull-up tables and plots and of the finger's picture |
 | tests/ | pytest, with tests/cases (inputs we write), tests/fixtures (files from elsewhere) and tests/faults (planted faults) |
-| doc/ | datasheet, template note, review table and the Eq. (1) note, which its study writes |
+| doc/ | datasheet, template note, review table, the Eq. (1) note and the pad's circuit note, whose tables their studies write |
