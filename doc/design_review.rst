@@ -332,3 +332,60 @@ covers it. The study's runs are named by their bench and corner, for example
        below 2.5 V.
      - ``turnaround_high`` at every corner. Row
        ``pad_turnaround_high_stress``, open with the pad.
+   * - P1
+     - The driver is disabled again 200 ns into a turnaround from a released
+       5.5 V bus (ss, -40 C, VDDIO 3.0 V), or VDD falls during it. boost
+       fell with the enable and pulled the top gate from 3.69 to 2.68 V
+       with the pad still high, where XFLOOR does not act, and the top
+       device saw 3.67 V from drain to source, still 3.49 V at 15 us.
+     - high
+     - boost, once raised, stays up until hold clears (XBOOST_KEEP,
+       XBOOST_ON).
+     - ``turnaround_disabled`` at the review's corners.
+   * - P2
+     - After a turnaround enabled high the pull-up brings the pad back to
+       VDDIO, which turns XFLOOR off while boost's fall has left the top gate
+       at 2.3 to 2.4 V. A 5.5 V edge 500 ns after the driver's release then
+       gave the top device 3.92 V from drain to source (ss, -40 C, VDDIO
+       3.0 V).
+     - high
+     - For 200 ns after boost falls the predriver's restore turns on
+       XRESTORE, which takes the top gate back to VDDIO. The remaining edge
+       from VDDIO to 5.5 V lifts the top gate less than an edge from 0 V,
+       and at ss, -40 C, VDDIO 3.0 V it still reaches the rating or passes
+       it by about 1 %. That case stays open with the receive edge row.
+     - ``turnaround_high_then_edge`` at the review's corners, and
+       ``receive_edge``, run ``from_vddio``, at every corner.
+   * - P3
+     - A 5 V open-drain bus with 10 kOhm (tt, 27 C, VDDIO 3.3 V): the driver
+       enabled low sinks only the limited 100 uA, so the pad settles at
+       4.05 V, hold never clears and the pad is never driven low.
+     - medium
+     - Not fixed in the schematic. The note states the bus pull-up's largest
+       current as an operating condition. A limit that rises as the pad
+       falls, with the top gate held near pad - 1.5 V, would lift it, and
+       is left to the layout issue.
+     - ``open_drain`` at tt, 27 C, VDDIO 3.3 V, which still shows the pad
+       held high.
+   * - P4
+     - VDD falling over 50 us with the driver enabled low (ff, 125 C,
+       VDDIO 3.3 V): vdd_low crossed mid-rail slowly, the enable switched
+       off, on and off again within 5 ns, and predriver nodes were taken
+       0.39 V below iovss (3.38 V across a device at ss, -40 C, VDDIO
+       3.0 V).
+     - medium
+     - A weak pMOS (XHYST) adds to the detector's load once vdd_low has
+       risen, which gives the detector hysteresis.
+     - ``slow_collapse`` at the review's corners.
+   * - P5
+     - The 1 ns fall from 5.5 V after 1 us high (ss, -40 C, VDDIO 3.0 V):
+       the pull-up's floating well lags at 3.33 V while the pad is at 0 V,
+       so XWELL_SUPPLY's gate to drain and XWELL_PAD's drain to source reach
+       3.33 V.
+     - low
+     - Not fixed here: the pull-up is drawn and signed off. The reviewer's
+       check widened XWELL_SUPPLY to 8/0.5 um, which held the well to
+       3.09 V. The row pullup_edge_stress, open at VDDIO 3.3 V, and the
+       pad's receive edge row keep it open until the pull-up is redrawn.
+     - ``receive_edge``, run ``fall``, at every corner, where trig's bounce
+       (R17) is the larger miss.

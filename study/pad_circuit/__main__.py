@@ -48,6 +48,7 @@ BENCHES = {
     "turnaround_disabled": benches.turnaround_disabled,
     "turnaround_high_then_edge": benches.turnaround_high_then_edge,
     "slow_collapse": benches.slow_collapse,
+    "open_drain": benches.open_drain,
     "receive_edge": benches.receive_edge,
     "turnaround_low": lambda n, h, f, c, o: benches.turnaround(n, h, f, c, False, o),
     "turnaround_high": lambda n, h, f, c, o: benches.turnaround(n, h, f, c, True, o),
@@ -68,6 +69,7 @@ def tasks(only):
     items += [(name, TYPICAL) for name in (*DELAYS, "capacitance")]
     items += [("turnaround_unpumped", condition) for condition in COMPARED]
     items += [(name, condition) for name in REVIEW_BENCHES for condition in REVIEWED]
+    items.append(("open_drain", TYPICAL))
     return [item for item in items if not only or item[0] in only]
 
 
@@ -152,6 +154,7 @@ def main():
         work = tasks(arguments.only)
         with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
             for name, condition, figures in pool.map(run_task, [netlist] * len(work), [out] * len(work), work):
+                figures["revision"] = made
                 results.setdefault(name, {})[condition.name] = figures
                 state = figures["error"].splitlines()[-1] if "error" in figures else ", ".join(f"{key} {value:.4g}" for key, value in figures.items() if key.endswith(("ratio", "_ff")))
                 print(f"{name} {condition.name}: {state}", flush=True)

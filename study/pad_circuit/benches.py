@@ -272,6 +272,21 @@ def slow_collapse(netlist, header, folder, condition, options=OPTIONS):
     return stress_figures(result, ("slow",))
 
 
+# An open-drain bus: 10 kOhm to 5 V with 20 pF, and the driver enabled low
+# at 1 us. The figure is the pad's level at 10 us, which an open-drain low
+# must bring below 0.4 V.
+def open_drain(netlist, header, folder, condition, options=OPTIONS):
+    vdd = condition.vdd
+    sources = supplies(condition, pad=FLOATING, c2p=0.0, c2p_en=step(0.0, vdd, 1e-6, 20e-12))
+    elements = ("vpullup pullup 0 5.0", "rpullup pullup pad 10k", "cbus pad 0 20p", *start(condition, 0.0))
+    run = Transient("open_drain", sources, 10e-6, 5e-9, elements)
+    result = check_transient(netlist, CELL, header, [run], folder, options)
+    figures = stress_figures(result, ("open_drain",))
+    times, pad = vector(result, "open_drain", "v(pad)")
+    figures["pad_end_v"] = sample(times, pad, 10e-6, "the pad")
+    return figures
+
+
 # HAND CHECK OF THE TURNAROUND
 # The limited pull-down mirrors the current of XLIMIT_SOURCE into
 # XLIMIT_DIODE 24 times. A separate operating point of those two devices
@@ -415,36 +430,48 @@ def dc_points(netlist, header, folder, condition, options=OPTIONS):
 
 
 # DELAYS
-# c2p to pad and pad to p2c at the points of the kit's typical Liberty.
+# c2p to pad and pad to p2c at the points of the kit's typical Liberty. The
+# input rises at the first instant and falls at the second, and each delay
+# runs from the input's 50 % to the output's.
+
+@dataclass(frozen=True)
+class Arc:
+    cause: str
+    effect: str
+    rise_at: float
+    fall_at: float
+    stop: float
+
+
+def arc_delays(netlist, header, folder, condition, arc, wave_high, ports, elements, step_length, transition, options):
+    levels = {"c2p": condition.vdd, "pad": condition.vddio, "p2c": condition.vdd}
+    ramp = ramp_length(transition * 1e-9)
+    wave = (f"pwl(0 0 {arc.rise_at!r} 0 {arc.rise_at + ramp!r} {wave_high!r} {arc.fall_at!r} {wave_high!r} "
+            f"{arc.fall_at + ramp!r} 0)")
+    sources = supplies(condition, **ports, **{arc.cause: wave})
+    run = Transient("delay", sources, arc.stop, step_length, (*elements, *start(condition, 0.0)))
+    result = check_transient(netlist, CELL, header, [run], folder, options)
+    times, cause = vector(result, "delay", f"v({arc.cause})")
+    _, effect = vector(result, "delay", f"v({arc.effect})")
+    cause_level, effect_level = levels[arc.cause] / 2, levels[arc.effect] / 2
+    rise = delay(times, cause, effect, cause_level, effect_level, True, True, arc.rise_at - 1e-9)
+    fall = delay(times, cause, effect, cause_level, effect_level, False, False, arc.fall_at - 1e-9)
+    return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9, "stress_ratio": result.ratio}
+
 
 def c2p_to_pad(netlist, header, folder, condition, load, transition, options=OPTIONS):
-    vdd, vddio = condition.vdd, condition.vddio
-    ramp = ramp_length(transition * 1e-9)
-    rise_at, fall_at = 10e-9, 45e-9
-    wave = f"pwl(0 0 {rise_at!r} 0 {rise_at + ramp!r} {vdd!r} {fall_at!r} {vdd!r} {fall_at + ramp!r} 0)"
-    sources = supplies(condition, pad=FLOATING, c2p=wave, c2p_en=vdd)
-    run = Transient("delay", sources, 80e-9, 10e-12 if load < 2e-12 else 20e-12, (f"cload pad 0 {load!r}", *start(condition, 0.0)))
-    result = check_transient(netlist, CELL, header, [run], folder, options)
-    times, c2p = vector(result, "delay", "v(c2p)")
-    _, pad = vector(result, "delay", "v(pad)")
-    rise = delay(times, c2p, pad, vdd / 2, vddio / 2, True, True, rise_at - 1e-9)
-    fall = delay(times, c2p, pad, vdd / 2, vddio / 2, False, False, fall_at - 1e-9)
-    return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9, "stress_ratio": result.ratio}
+    arc = Arc("c2p", "pad", 10e-9, 45e-9, 80e-9)
+    ports = {"pad": FLOATING, "c2p_en": condition.vdd}
+    step_length = 10e-12 if load < 2e-12 else 20e-12
+    return arc_delays(netlist, header, folder, condition, arc, condition.vdd, ports, (f"cload pad 0 {load!r}",),
+                      step_length, transition, options)
 
 
 def pad_to_p2c(netlist, header, folder, condition, load, transition, options=OPTIONS):
-    vdd, vddio = condition.vdd, condition.vddio
-    ramp = ramp_length(transition * 1e-9)
-    rise_at, fall_at = 5e-9, 15e-9
-    wave = f"pwl(0 0 {rise_at!r} 0 {rise_at + ramp!r} {vddio!r} {fall_at!r} {vddio!r} {fall_at + ramp!r} 0)"
-    sources = supplies(condition, pad=wave, c2p=0.0, c2p_en=0.0)
-    run = Transient("delay", sources, 30e-9, 5e-12, (f"cload p2c 0 {load!r}", *start(condition, 0.0)))
-    result = check_transient(netlist, CELL, header, [run], folder, options)
-    times, pad = vector(result, "delay", "v(pad)")
-    _, p2c = vector(result, "delay", "v(p2c)")
-    rise = delay(times, pad, p2c, vddio / 2, vdd / 2, True, True, rise_at - 1e-9)
-    fall = delay(times, pad, p2c, vddio / 2, vdd / 2, False, False, fall_at - 1e-9)
-    return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9, "stress_ratio": result.ratio}
+    arc = Arc("pad", "p2c", 5e-9, 15e-9, 30e-9)
+    ports = {"c2p": 0.0, "c2p_en": 0.0}
+    return arc_delays(netlist, header, folder, condition, arc, condition.vddio, ports, (f"cload p2c 0 {load!r}",),
+                      5e-12, transition, options)
 
 
 def capacitance(netlist, header, folder, condition, options=OPTIONS):

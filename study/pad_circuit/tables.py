@@ -146,6 +146,27 @@ def review_lines(results):
     return lines
 
 
+def open_drain_line(results):
+    level = figure(results, "open_drain", TYPICAL.name, "pad_end_v")
+    ratio = figure(results, "open_drain", TYPICAL.name, "stress_ratio")
+    return (f"An open-drain bus of 10 kOhm to 5 V with 20 pF, the driver enabled low at 1 us (tt, 27 C, VDDIO 3.3 V): "
+            f"the pad is at {cell(level, '{:.2f}')} V at 10 us, stress_ratio {cell(ratio, '{:.3f}')}.")
+
+
+def revisions(results):
+    found = set()
+    for name, runs in results.items():
+        if name in ("kit", "revision") or not isinstance(runs, dict):
+            continue
+        for figures in runs.values():
+            if isinstance(figures, dict) and "error" not in figures:
+                found.add(figures.get("revision", results.get("revision")))
+    found.discard(None)
+    if not found:
+        raise BenchError("the results name no revision")
+    return " and ".join(sorted(found))
+
+
 def block(results, source):
     half = figure(results, "capacitance", TYPICAL.name, "pad_cap_half_ff")
     full = figure(results, "capacitance", TYPICAL.name, "pad_cap_vddio_ff")
@@ -154,7 +175,7 @@ def block(results, source):
         raise BenchError("the results hold no pad capacitance of the kit's cell")
     lines = [
         BEGIN,
-        f"Written by `python3 -m study.pad_circuit` from {source}, a run on {results.get('revision', 'an unknown revision')}.",
+        f"Written by `python3 -m study.pad_circuit` from {source}, made by runs on {revisions(results)}.",
         "",
         "**Worst device voltage over its rating, each case over all 18 corners**",
         "",
@@ -171,6 +192,8 @@ def block(results, source):
         "**Cases of the circuit review**",
         "",
         *review_lines(results),
+        "",
+        open_drain_line(results),
         "",
         "**DC points**",
         "",

@@ -56,6 +56,7 @@ With the top gate at VDDIO, a pad that rises in 1 ns from a long low to 5.5 V le
 - On a rising pad the top devices' own channel charge lifts gate_top as the middle nodes rise. XCLAMP, a pMOS diode of 60/0.5 um from gate_top to iovdd in a well of its own, and XDECAP, 1 pF of MIM to iovss, hold that lift to about VDDIO + |VTP|. The middle nodes then settle between pad - 3.3 V and 3.3 V.
 - XBLEED, a 0.5/100 um pMOS from iovdd with its gate at VDDIO / 2, returns a lifted gate_top to VDDIO over some 20 us. A pad held high for long thus leaves gate_top at VDDIO and not at a level set by leakage.
 - XPUMP, 0.67 pF of MIM from gate_top to boost, lifts gate_top by about a quarter of VDDIO when the predriver raises boost.
+- XRESTORE, a 2/0.5 um pMOS from iovdd, returns gate_top to VDDIO while the predriver's restore is high. Its gate goes to VDDIO / 2 and not to iovss, so that it stays within its rating whatever the level of gate_top.
 
 ## Pad sense
 
@@ -84,21 +85,22 @@ Discharging the pad through the pull-up is not a candidate. Its tracking pMOS ho
 
 The chosen sequence runs while hold is set, for the driver enabled low and high alike:
 
-1. boost rises over about 20 ns through a weak pMOS. XPUMP lifts gate_top, and XCLAMP takes any charge beyond VDDIO + |VTP|.
+1. boost rises over about 20 ns through a weak pMOS. XPUMP lifts gate_top, and XCLAMP takes any charge beyond VDDIO + |VTP|. Once raised, boost stays up until hold clears, even if the driver is disabled or VDD falls first, because boost falling with the pad still high would take gate_top below VDDIO.
 2. About 60 ns later (an rhigh and a gate capacitor) the bottom gates go to the level of a diode-connected 2/0.6 um nMOS fed by a 0.5/10 um pMOS. The driven finger mirrors its current 24 times, and the pad discharges into the stack at about 100 uA.
-3. When the pad falls below about 2.5 V, pad_low clears hold. boost falls, and XFLOOR, on by then, holds gate_top at VDDIO. The bottom gates go to VDDIO, or for the driver enabled high the pull-up turns on.
+3. When the pad falls below about 2.5 V, pad_low clears hold. boost falls and takes gate_top below VDDIO, and for 200 ns after that the predriver's restore turns on XRESTORE, a 2/0.5 um pMOS from iovdd whose gate goes to VDDIO / 2, which brings gate_top back to VDDIO. XFLOOR alone would not, because a pull-up that brings the pad back to VDDIO turns it off. The bottom gates go to VDDIO, or for the driver enabled high the pull-up turns on.
 
 The pull-up gate stays at VDDIO until step 3, when the pad is already below 2.5 V (R14). The bus dips to about 2.5 V before the pull-up brings it to VDDIO.
 
 ### Supply collapse
 
-When VDD falls while the driver is enabled, the detector forces both shifters to 0. The driver turns off from either state within the shifters' delay, and a pad then driven to 5.5 V meets only the leakage of the pad.
+When VDD falls while the driver is enabled, the detector forces both shifters to 0. The driver turns off from either state within the shifters' delay, and a pad then driven to 5.5 V meets only the leakage of the pad. A weak pMOS adds to the detector's load once vdd_low has risen, so a VDD that falls slowly through the trip point switches vdd_low once and not back and forth.
 
 ## Operating conditions
 
 - VDDIO 3.0 to 3.3 V, as for the cells. See Results for what the study found at 3.3 V.
 - A bus held above VDDIO from outside while the driver is enabled is contention, as the plan states. The limited pull-down then sinks its 100 uA, and once XBLEED has let the pump's lift decay the top device sees the drain-to-source voltage that the DC table gives as contention VDS.
-- The turnaround takes the time of the tables, because the pull-down is limited until the pad is below 2.5 V.
+- The turnaround takes the time of the tables, because the pull-down is limited until the pad is below 2.5 V. The study ran it with 50 pF. The pump's lift decays through XBLEED with a time constant of some 20 us, so a bus that takes more than a few microseconds to discharge is outside the study.
+- An open-drain bus pulled up to 5 V must source less than the limited current, about 100 uA, into a pad at 2.5 V. A stronger pull-up, for example 10 kOhm to 5 V, holds the pad above 2.5 V, so the driver enabled low never leaves the limited mode.
 
 ## Results
 
