@@ -78,11 +78,26 @@ def tasks(only):
 STOPPED = re.compile(r"ngspice failed|at .* failed \(")
 
 
-def run_task(netlist, out, task):
+# Each task keeps its figures beside its runs, and a later study of the same
+# revision takes them from there instead of running the task again.
+def run_task(netlist, out, task, made):
+    name, condition = task
+    folder = out / name / condition.name
+    kept = folder / "figures.json"
+    if kept.is_file():
+        figures = json.loads(kept.read_text())
+        if figures.get("revision") == made and not made.endswith("-dirty") and "error" not in figures:
+            return name, condition, figures
+    folder.mkdir(parents=True, exist_ok=True)
+    name, condition, figures = run_bench(netlist, folder, task)
+    figures["revision"] = made
+    kept.write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
+    return name, condition, figures
+
+
+def run_bench(netlist, folder, task):
     name, condition = task
     bench = BENCHES[name]
-    folder = out / name / condition.name
-    folder.mkdir(parents=True, exist_ok=True)
     header = benches.write_header(folder, condition)
     tried = []
     try:
@@ -149,12 +164,13 @@ def main():
         results = json.loads(results_file.read_text()) if arguments.only and results_file.is_file() else {}
         results["revision"] = made
         results["kit"] = kit
-        # Each worker is a process of its own, because reading the raw files
-        # is Python work that threads would take in turn.
+        # Each task runs in a fresh process of its own, because reading the
+        # raw files is Python work that threads would take in turn, and a
+        # worker that kept one task's waveforms would run out of memory.
         work = tasks(arguments.only)
-        with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-            for name, condition, figures in pool.map(run_task, [netlist] * len(work), [out] * len(work), work):
-                figures["revision"] = made
+        with ProcessPoolExecutor(max_workers=arguments.jobs, max_tasks_per_child=1) as pool:
+            for name, condition, figures in pool.map(run_task, [netlist] * len(work), [out] * len(work), work,
+                                                     [made] * len(work)):
                 results.setdefault(name, {})[condition.name] = figures
                 state = figures["error"].splitlines()[-1] if "error" in figures else ", ".join(f"{key} {value:.4g}" for key, value in figures.items() if key.endswith(("ratio", "_ff")))
                 print(f"{name} {condition.name}: {state}", flush=True)

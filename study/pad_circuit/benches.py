@@ -251,7 +251,7 @@ def turnaround_high_then_edge(netlist, header, folder, condition, options=OPTION
     vdd = condition.vdd
     enable = f"pwl(0 0 {TURN_AT!r} 0 {TURN_AT + 20e-12!r} {vdd!r} 4e-06 {vdd!r} 4.00002e-06 0)"
     sources = supplies(condition, pad=FLOATING, c2p=vdd, c2p_en=enable)
-    run = Transient("again", sources, 6e-6, 0.5e-9, bus_elements(condition, 4.5e-6))
+    run = Transient("again", sources, 6e-6, 1e-9, bus_elements(condition, 4.5e-6))
     result = check_transient(netlist, CELL, header, [run], folder, options)
     figures = stress_figures(result, ("again",))
     times, pad = vector(result, "again", "v(pad)")
@@ -267,7 +267,7 @@ def slow_collapse(netlist, header, folder, condition, options=OPTIONS):
     enable = f"pwl(0 0 50e-9 0 50.02e-9 {vdd!r} 1e-06 {vdd!r} 5.1e-05 0)"
     sources = supplies(condition, pad=FLOATING, vdd=fall, c2p=0.0, c2p_en=enable)
     elements = ("vexternal external 0 0", "rexternal external pad 100", *start(condition, 0.0))
-    run = Transient("slow", sources, 5.5e-5, 5e-9, elements)
+    run = Transient("slow", sources, 5.5e-5, 20e-9, elements)
     result = check_transient(netlist, CELL, header, [run], folder, options)
     return stress_figures(result, ("slow",))
 
