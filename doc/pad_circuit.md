@@ -104,84 +104,109 @@ When VDD falls while the driver is enabled, the detector forces both shifters to
 
 ## Results
 
-The study runs every case at the three corners of the kit's I/O cells, at -40, 27 and 125 C and at VDDIO 3.0 and 3.3 V, on the flattened schematics with the pull-up's well junction added from its drawn well. The stress figure is the largest device voltage over its rating at any sample of a run, from the project's stress checker. Every case starts from a low pad, whose operating point is well defined, and builds any other history by transient, because a pad held high in an operating point leaves the stack's middle nodes to leakage of femtoamperes at -40 C.
+The study runs every case at the three corners of the kit's I/O cells, at -40, 27 and 125 C and at VDDIO 3.0 and 3.3 V, on the flattened schematics with the pull-up's well junction added from its drawn well. The stress figure is the largest device voltage over its rating at any sample of a run, from the project's stress checker. Every case starts from a low pad, whose operating point is well defined, and builds any other history by transient, because a pad held high in an operating point leaves the stack's middle nodes to leakage of femtoamperes at -40 C. The cases that the review of the circuit found run at the review's corners and at the typical corner.
 
-At VDDIO 3.0 V every case keeps every device within its rating but one: the 1 ns fall of the pad from 5.5 V. There the array's drain junctions take trig below iovss, and the trigger's N1 sees more than 3.3 V from gate to drain. This is R17 of the plan's review, which the finger and trigger issue must fix with a stronger hold of trig. The pad adds nothing to it. The edge from VDDIO to 5.5 V meets its rating with no margin at ss, -40 C.
+At VDDIO 3.0 V every device stays within its rating in every case but two:
 
-At VDDIO 3.3 V every case misses by a few percent. The misses lie in the VDDIO-domain logic, the shifters, the pad sense and the receiver, where switching edges couple nodes 0.1 to 0.3 V past a rail while a neighbour holds the other rail. At VDDIO 3.0 V the same edges leave at least 1 % of the rating. The pull-up's own edge row misses at 3.3 V in the same way. The layout issue must find the margin, for example by running the logic from a supply a few hundred millivolts below VDDIO and levelling up only the final drivers.
+- The 1 ns fall of the pad from 5.5 V. The array's drain junctions take trig below iovss, and the trigger's N1 sees more than 3.3 V from gate to drain. This is R17 of the plan's review, which the finger and trigger issue must fix with a stronger hold of trig. The pull-up's floating well also lags the fall, and the review found XWELL_SUPPLY 1 % past its rating there (P5 of the review table).
+- A 1 ns edge to 5.5 V from a pad that the pull-up had driven to VDDIO after a turnaround, at ss, -40 C. The top gate is lifted less from VDDIO than from 0 V, and the top device passes its rating by 1.2 %. The plain edge from VDDIO meets it with no margin at the same corner.
 
-The turnaround with the pumped top gate meets its rating at every corner at VDDIO 3.0 V, and the same limited pull-down without the pump misses at every corner where it was run. Its time from 5.5 V to VDDIO is given in the transient table next to a hand calculation: the 60 ns delay plus 50 pF taken from 5.5 V to VDDIO at 24 times the reference current, which a separate operating point of the reference pair gives. At 125 C the two agree within 3 %. At -40 C the run is up to 1.6 times slower, because the top device, with its gate lifted only to about VDDIO + |VTP|, limits the current for part of the discharge.
+At VDDIO 3.3 V every case misses by 4 to 8 %, and the fall by up to 18 %. The misses lie in the VDDIO-domain gates, the shifters, the pad sense and the receiver, where switching edges couple a node 0.1 to 0.3 V past a rail while a neighbour holds the other rail. The pull-up's own edge row misses at 3.3 V in the same way. The layout issue must find that margin, for example by running the gates from a supply a few hundred millivolts below VDDIO and levelling up only the final drivers.
 
-The c2p to pad delay at 1 pF is about 2.4 ns longer than the kit's, of which about 1 ns is the shifter and the rest the predriver's gates and break-before-make. At 10 pF the driven finger's strength takes over and the pad is faster than the kit's. The pad to p2c delay is near the kit's. The pad capacitance with the driver off is 2.2 times the kit's at VDDIO and 7.6 times at VDDIO / 2, where the top devices are on and couple the pad to their gates and middle nodes. Both come from the five fingers of 240 um of stacked channel that ESD needs.
+The turnaround with the pumped top gate meets its rating at every corner at VDDIO 3.0 V, and the same limited pull-down without the pump misses at every corner where it was run. The transient table gives its time from 5.5 V to VDDIO next to a hand calculation: the 60 ns delay plus 50 pF taken from 5.5 V to VDDIO at 24 times the reference current, which a separate operating point of the reference pair gives. At 125 C the two agree within 8 %. At -40 C the run is up to 1.6 times slower, because the top device, with its gate lifted only to about VDDIO + |VTP|, limits the current for part of the discharge.
+
+The c2p to pad delay at 1 pF is 1.6 to 2.4 ns longer than the kit's, spent in the shifter and in the predriver's gates and break-before-make. At 10 pF the driven finger's strength takes over and the pad is faster than the kit's. The pad to p2c delay is within 0.2 ns of the kit's. The pad capacitance with the driver off is 2.2 times the kit's at VDDIO and 7.6 times at VDDIO / 2, where the top devices are on and couple the pad to their gates and middle nodes. Both come from the five fingers of 240 um of stacked channel that ESD needs.
 
 The collapse leakage is read 2.35 us after the pad reached 5.5 V and still holds the diode string's charging current (R22). Every collapse run turns the driver off, and the current stays within the leakage rows' limits.
 
 <!-- BEGIN PAD STUDY TABLES -->
-Written by `python3 -m study.pad_circuit` from build/study/pad_circuit/results.json, a run on 5ee8d32-dirty.
+Written by `python3 -m study.pad_circuit` from build/study/pad_circuit/results.json, made by runs on 53d74bb.
 
 **Worst device voltage over its rating, each case over all 18 corners**
 
 | Case | Worst ratio | Where |
 |---|---|---|
-| receive edge, rising | 1.060 | ff, 27 C, VDDIO 3.3 V: xpredriver.xhold.xn (sg13_hv_nmos, L 0.6 um) VGS 3.4982 V of 3.3 V, ratio 1.0601, at rise, t 0.1010 us |
-| receive edge, falling | 1.182 | ss, 125 C, VDDIO 3.3 V: xtrigger.xn1 (sg13_hv_nmos, L 0.6 um) VGD 3.9017 V of 3.3 V, ratio 1.1823, at fall, t 1.2010 us |
-| receive edge from VDDIO | 1.050 | ff, 125 C, VDDIO 3.3 V: xpredriver.xhold_or.xa_late.xp (sg13_hv_pmos, L 0.5 um) VDS 3.4659 V of 3.3 V, ratio 1.0503, at from_vddio, t 1.2020 us |
-| turnaround, enabled low | 1.046 | ff, 27 C, VDDIO 3.3 V: xpredriver.xhold_or.xa_late.xp (sg13_hv_pmos, L 0.5 um) VDS 3.4518 V of 3.3 V, ratio 1.0460, at low, t 0.1651 us |
-| turnaround, enabled high | 1.052 | tt, 27 C, VDDIO 3.3 V: xpredriver.xhold.xn (sg13_hv_nmos, L 0.6 um) VGS 3.4706 V of 3.3 V, ratio 1.0517, at high, t 2.7968 us |
-| supply collapse, enabled low | 1.063 | tt, 125 C, VDDIO 3.3 V: xpredriver.xup.xa_late.xn (sg13_hv_nmos, L 0.6 um) VDS 3.5083 V of 3.3 V, ratio 1.0631, at low, t 0.1719 us |
-| supply collapse, enabled high | 1.080 | tt, -40 C, VDDIO 3.3 V: xpredriver.xup_data.xlow (sg13_hv_nmos, L 0.6 um) VDS 3.5639 V of 3.3 V, ratio 1.0800, at high, t 0.1817 us |
-| DC points | 1.058 | tt, -40 C, VDDIO 3.3 V: xpredriver.xhold.xn (sg13_hv_nmos, L 0.6 um) VGS 3.4907 V of 3.3 V, ratio 1.0578, at off_pad_tolerance, t 0.1488 us |
+| receive edge, rising | 1.060 | ff, 27 C, VDDIO 3.3 V: xpredriver.xhold.xn (sg13_hv_nmos, L 0.6 um) VGS 3.4986 V of 3.3 V, ratio 1.0602, at rise, t 0.1010 us |
+| receive edge, falling | 1.182 | ss, 125 C, VDDIO 3.3 V: xtrigger.xn1 (sg13_hv_nmos, L 0.6 um) VGD 3.9018 V of 3.3 V, ratio 1.1824, at fall, t 1.2010 us |
+| receive edge from VDDIO | 1.050 | ff, 125 C, VDDIO 3.3 V: xpredriver.xhold_or.xa_late.xp (sg13_hv_pmos, L 0.5 um) VDS 3.4658 V of 3.3 V, ratio 1.0502, at from_vddio, t 1.2020 us |
+| turnaround, enabled low | 1.044 | tt, 27 C, VDDIO 3.3 V: xpredriver.xhold_or.xa_late.xp (sg13_hv_pmos, L 0.5 um) VDS 3.4454 V of 3.3 V, ratio 1.0441, at low, t 0.1659 us |
+| turnaround, enabled high | 1.059 | ff, -40 C, VDDIO 3.3 V: xpredriver.xhold.xn (sg13_hv_nmos, L 0.6 um) VGS 3.4957 V of 3.3 V, ratio 1.0593, at high, t 2.8084 us |
+| supply collapse, enabled low | 1.061 | ff, -40 C, VDDIO 3.3 V: xpredriver.xhold.xn (sg13_hv_nmos, L 0.6 um) VGS 3.5012 V of 3.3 V, ratio 1.0610, at low, t 0.5510 us |
+| supply collapse, enabled high | 1.081 | tt, 27 C, VDDIO 3.3 V: xpredriver.xup_data.xlow (sg13_hv_nmos, L 0.6 um) VDS 3.5659 V of 3.3 V, ratio 1.0806, at high, t 0.1854 us |
+| DC points | 1.058 | tt, 27 C, VDDIO 3.3 V: xpredriver.xhold.xn (sg13_hv_nmos, L 0.6 um) VGS 3.4921 V of 3.3 V, ratio 1.0582, at vdd_0_pad_tolerance, t 0.1501 us |
 
 **Transient cases**
 
 | Corner | Temp (C) | VDDIO (V) | receive rise | receive fall | receive from VDDIO | turnaround low | turnaround high | 5.5 V to VDDIO, low (us) | 5.5 V to VDDIO, high (us) | by hand (us) | collapse low | collapse high | collapse low leak (nA) | collapse high leak (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 3.0 | 0.962 | 1.060 | 0.981 | 0.969 | 0.969 | 1.88 | 1.88 | 1.20 | 0.965 | 0.966 | 41.3 | 41.7 |
-| tt | -40 | 3.3 | 1.059 | 1.151 | 1.043 | 1.041 | 1.050 | 1.32 | 1.32 | 0.87 | 1.058 | 1.080 | 42.5 | 42.8 |
-| tt | 27 | 3.0 | 0.964 | 1.070 | 0.960 | 0.953 | 0.956 | 1.77 | 1.77 | 1.46 | 0.967 | 0.979 | 240 | 240 |
-| tt | 27 | 3.3 | 1.058 | 1.161 | 1.046 | 1.044 | 1.052 | 1.24 | 1.24 | 1.05 | 1.057 | 1.075 | 247 | 247 |
-| tt | 125 | 3.0 | 0.962 | 1.082 | 0.954 | 0.946 | 0.954 | 1.86 | 1.86 | 1.87 | 0.963 | 0.979 | 3315 | 3315 |
-| tt | 125 | 3.3 | 1.059 | 1.172 | 1.049 | 1.042 | 1.049 | 1.31 | 1.31 | 1.35 | 1.063 | 1.075 | 3640 | 3640 |
-| ss | -40 | 3.0 | 0.965 | 1.070 | 1.000 | 0.990 | 0.990 | 2.07 | 2.07 | 1.30 | 0.962 | 0.979 | 25.2 | 25.4 |
-| ss | -40 | 3.3 | 1.059 | 1.161 | 1.039 | 1.039 | 1.048 | 1.45 | 1.45 | 0.93 | 1.059 | 1.076 | 26.2 | 26.3 |
-| ss | 27 | 3.0 | 0.964 | 1.080 | 0.979 | 0.974 | 0.974 | 1.95 | 1.95 | 1.58 | 0.964 | 0.981 | 109 | 109 |
-| ss | 27 | 3.3 | 1.055 | 1.170 | 1.049 | 1.036 | 1.049 | 1.36 | 1.36 | 1.13 | 1.057 | 1.077 | 112 | 113 |
-| ss | 125 | 3.0 | 0.962 | 1.091 | 0.950 | 0.948 | 0.952 | 2.06 | 2.06 | 2.03 | 0.964 | 0.978 | 1086 | 1087 |
-| ss | 125 | 3.3 | 1.059 | 1.182 | 1.045 | 1.039 | 1.042 | 1.44 | 1.44 | 1.46 | 1.059 | 1.072 | 1189 | 1189 |
-| ff | -40 | 3.0 | 0.965 | 1.050 | 0.961 | 0.964 | 0.960 | 1.71 | 1.71 | 1.11 | 0.964 | 0.983 | 66.7 | 67.3 |
-| ff | -40 | 3.3 | 1.056 | 1.141 | 1.050 | 1.041 | 1.051 | 1.20 | 1.20 | 0.81 | 1.061 | 1.079 | 68.2 | 68.6 |
-| ff | 27 | 3.0 | 0.966 | 1.060 | 0.955 | 0.952 | 0.955 | 1.61 | 1.61 | 1.35 | 0.961 | 0.979 | 489 | 490 |
-| ff | 27 | 3.3 | 1.060 | 1.150 | 1.050 | 1.046 | 1.051 | 1.13 | 1.13 | 0.98 | 1.061 | 1.076 | 502 | 502 |
-| ff | 125 | 3.0 | 0.965 | 1.072 | 0.954 | 0.950 | 0.956 | 1.67 | 1.67 | 1.74 | 0.965 | 0.983 | 8714 | 8714 |
-| ff | 125 | 3.3 | 1.056 | 1.162 | 1.050 | 1.041 | 1.050 | 1.17 | 1.17 | 1.26 | 1.063 | 1.075 | 9559 | 9556 |
+| tt | -40 | 3.0 | 0.962 | 1.060 | 0.981 | 0.969 | 0.969 | 1.88 | 1.88 | 1.20 | 0.963 | 0.980 | 41.3 | 41.8 |
+| tt | -40 | 3.3 | 1.059 | 1.151 | 1.043 | 1.041 | 1.059 | 1.32 | 1.32 | 0.87 | 1.056 | 1.077 | 42.5 | 42.8 |
+| tt | 27 | 3.0 | 0.964 | 1.070 | 0.960 | 0.953 | 0.953 | 1.77 | 1.77 | 1.46 | 0.965 | 0.981 | 240 | 240 |
+| tt | 27 | 3.3 | 1.058 | 1.161 | 1.046 | 1.044 | 1.046 | 1.24 | 1.24 | 1.05 | 1.057 | 1.081 | 247 | 247 |
+| tt | 125 | 3.0 | 0.962 | 1.082 | 0.954 | 0.946 | 0.954 | 1.86 | 1.86 | 1.87 | 0.965 | 0.979 | 3315 | 3315 |
+| tt | 125 | 3.3 | 1.059 | 1.172 | 1.049 | 1.042 | 1.050 | 1.31 | 1.31 | 1.35 | 1.055 | 1.076 | 3640 | 3640 |
+| ss | -40 | 3.0 | 0.965 | 1.070 | 1.000 | 0.990 | 0.990 | 2.07 | 2.07 | 1.30 | 0.964 | 0.980 | 25.2 | 25.4 |
+| ss | -40 | 3.3 | 1.059 | 1.161 | 1.039 | 1.043 | 1.049 | 1.45 | 1.45 | 0.93 | 1.059 | 1.058 | 26.2 | 26.3 |
+| ss | 27 | 3.0 | 0.964 | 1.080 | 0.979 | 0.974 | 0.974 | 1.95 | 1.95 | 1.58 | 0.966 | 0.979 | 109 | 109 |
+| ss | 27 | 3.3 | 1.055 | 1.171 | 1.049 | 1.041 | 1.050 | 1.36 | 1.36 | 1.13 | 1.056 | 1.076 | 113 | 113 |
+| ss | 125 | 3.0 | 0.962 | 1.091 | 0.950 | 0.948 | 0.948 | 2.06 | 2.06 | 2.03 | 0.965 | 0.979 | 1086 | 1087 |
+| ss | 125 | 3.3 | 1.057 | 1.182 | 1.045 | 1.039 | 1.050 | 1.44 | 1.44 | 1.46 | 1.059 | 1.076 | 1189 | 1189 |
+| ff | -40 | 3.0 | 0.965 | 1.050 | 0.961 | 0.950 | 0.965 | 1.71 | 1.71 | 1.11 | 0.964 | 0.980 | 66.8 | 67.3 |
+| ff | -40 | 3.3 | 1.056 | 1.141 | 1.050 | 1.041 | 1.059 | 1.20 | 1.20 | 0.81 | 1.061 | 1.059 | 68.2 | 68.6 |
+| ff | 27 | 3.0 | 0.966 | 1.060 | 0.955 | 0.952 | 0.956 | 1.61 | 1.61 | 1.35 | 0.965 | 0.984 | 489 | 490 |
+| ff | 27 | 3.3 | 1.060 | 1.150 | 1.050 | 1.039 | 1.048 | 1.13 | 1.13 | 0.98 | 1.060 | 1.053 | 502 | 502 |
+| ff | 125 | 3.0 | 0.965 | 1.072 | 0.954 | 0.950 | 0.950 | 1.67 | 1.67 | 1.74 | 0.965 | 0.981 | 8714 | 8714 |
+| ff | 125 | 3.3 | 1.056 | 1.162 | 1.050 | 1.041 | 1.048 | 1.17 | 1.17 | 1.26 | 1.058 | 1.076 | 9559 | 9557 |
 
 **Turnaround candidates, driver enabled low**
 
 | Corner | Temp (C) | VDDIO (V) | Pumped top gate | Top gate unpumped | Pumped, 5.5 V to VDDIO (us) | Unpumped, 5.5 V to VDDIO (us) |
 |---|---|---|---|---|---|---|
-| tt | 27 | 3.0 | 0.953 | 1.018 | 1.77 | 1.83 |
-| tt | 27 | 3.3 | 1.044 | 1.098 | 1.24 | 1.29 |
+| tt | 27 | 3.0 | 0.953 | 1.056 | 1.77 | 1.83 |
+| tt | 27 | 3.3 | 1.044 | 1.128 | 1.24 | 1.29 |
 | ss | -40 | 3.0 | 0.990 | 1.042 | 2.07 | 2.21 |
 | ss | 125 | 3.0 | 0.948 | 1.026 | 2.06 | 2.10 |
+
+**Cases of the circuit review**
+
+| Case | Corner | Temp (C) | VDDIO (V) | Worst ratio | Where |
+|---|---|---|---|---|---|
+| disabled 200 ns into the turnaround | tt | 27 | 3.0 | 0.967 | xpredriver.xup.xa_late.xn (sg13_hv_nmos, L 0.6 um) VDS 3.1921 V of 3.3 V, ratio 0.9673, at disabled, t 1.4009 us |
+| disabled 200 ns into the turnaround | tt | 27 | 3.3 | 1.057 | xpredriver.xup.xa_late.xn (sg13_hv_nmos, L 0.6 um) VDS 3.4870 V of 3.3 V, ratio 1.0567, at disabled, t 1.4009 us |
+| disabled 200 ns into the turnaround | ss | -40 | 3.0 | 0.990 | xarray.xdriven.xtop_right (sg13_hv_nmos, L 0.6 um) VDS 3.2669 V of 3.3 V, ratio 0.9900, at disabled, t 0.2014 us |
+| disabled 200 ns into the turnaround | ss | -40 | 3.3 | 1.055 | xpredriver.xup.xa_late.xn (sg13_hv_nmos, L 0.6 um) VDS 3.4803 V of 3.3 V, ratio 1.0546, at disabled, t 1.4010 us |
+| disabled 200 ns into the turnaround | ff | 125 | 3.3 | 1.053 | xpredriver.xenable.xhigh_p (sg13_hv_pmos, L 0.5 um) VGS 3.4759 V of 3.3 V, ratio 1.0533, at disabled, t 1.4002 us |
+| 5.5 V edge after a turnaround enabled high | tt | 27 | 3.0 | 0.968 | xarray.xdriven.xtop_right (sg13_hv_nmos, L 0.6 um) VDS 3.1950 V of 3.3 V, ratio 0.9682, at again, t 4.5045 us |
+| 5.5 V edge after a turnaround enabled high | tt | 27 | 3.3 | 1.057 | xpredriver.xdown.xa_late.xn (sg13_hv_nmos, L 0.6 um) VDS 3.4889 V of 3.3 V, ratio 1.0572, at again, t 4.0009 us |
+| 5.5 V edge after a turnaround enabled high | ss | -40 | 3.0 | 1.012 | xarray.xdriven.xtop_left (sg13_hv_nmos, L 0.6 um) VDS 3.3383 V of 3.3 V, ratio 1.0116, at again, t 4.5042 us |
+| 5.5 V edge after a turnaround enabled high | ss | -40 | 3.3 | 1.055 | xpredriver.xdown.xa_late.xn (sg13_hv_nmos, L 0.6 um) VDS 3.4817 V of 3.3 V, ratio 1.0551, at again, t 4.0010 us |
+| 5.5 V edge after a turnaround enabled high | ff | 125 | 3.3 | 1.053 | xpredriver.xenable.xhigh_p (sg13_hv_pmos, L 0.5 um) VGS 3.4759 V of 3.3 V, ratio 1.0533, at again, t 4.0002 us |
+| VDD falling over 50 us, enabled low | tt | 27 | 3.0 | 0.950 | xpredriver.xup.xa_late.xp (sg13_hv_pmos, L 0.5 um) VDS 3.1364 V of 3.3 V, ratio 0.9504, at slow, t 0.0510 us |
+| VDD falling over 50 us, enabled low | tt | 27 | 3.3 | 1.065 | xpredriver.xup.xa_late.xn (sg13_hv_nmos, L 0.6 um) VDS 3.5149 V of 3.3 V, ratio 1.0651, at slow, t 14.8392 us |
+| VDD falling over 50 us, enabled low | ss | -40 | 3.0 | 0.944 | xpredriver.xup_go.xa_late.xn (sg13_hv_nmos, L 0.6 um) VDS 3.1160 V of 3.3 V, ratio 0.9443, at slow, t 0.0525 us |
+| VDD falling over 50 us, enabled low | ss | -40 | 3.3 | 1.042 | xpredriver.xup_go.xa_late.xn (sg13_hv_nmos, L 0.6 um) VDS 3.4394 V of 3.3 V, ratio 1.0422, at slow, t 0.0525 us |
+| VDD falling over 50 us, enabled low | ff | 125 | 3.3 | 1.051 | xpredriver.xdown.xlow (sg13_hv_nmos, L 0.6 um) VDS 3.4671 V of 3.3 V, ratio 1.0506, at slow, t 15.9663 us |
+
+An open-drain bus of 10 kOhm to 5 V with 20 pF, the driver enabled low at 1 us (tt, 27 C, VDDIO 3.3 V): the pad is at 4.05 V at 10 us, stress_ratio 1.044.
 
 **DC points**
 
 | Corner | Temp (C) | VDDIO (V) | stress_ratio | von (V) | leak at 5.5 V (nA) | iol at 0.4 V (mA) | ioh at VDDIO - 0.4 V (mA) | contention VDS (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 3.0 | 0.970 | 8.53 | 0.319 | 5.89 | 5.44 | 3.13 |
-| tt | -40 | 3.3 | 1.058 | 8.83 | 0.320 | 6.28 | 5.90 | 2.89 |
+| tt | -40 | 3.0 | 0.970 | 8.53 | 0.321 | 5.89 | 5.44 | 3.13 |
+| tt | -40 | 3.3 | 1.042 | 8.83 | 0.322 | 6.28 | 5.89 | 2.89 |
 | tt | 27 | 3.0 | 0.955 | 7.59 | 1.28 | 4.51 | 4.68 | 3.20 |
-| tt | 27 | 3.3 | 1.044 | 7.88 | 1.28 | 4.85 | 5.09 | 2.96 |
+| tt | 27 | 3.3 | 1.058 | 7.88 | 1.28 | 4.85 | 5.09 | 2.96 |
 | tt | 125 | 3.0 | 0.946 | 6.58 | 349 | 3.19 | 3.74 | 3.31 |
 | tt | 125 | 3.3 | 1.042 | 6.88 | 332 | 3.46 | 4.09 | 3.08 |
-| ss | -40 | 3.0 | 0.990 | 8.64 | 0.954 | 5.47 | 4.36 | 3.12 |
-| ss | -40 | 3.3 | 1.042 | 8.93 | 0.246 | 5.83 | 4.60 | 2.89 |
-| ss | 27 | 3.0 | 0.976 | 7.73 | 0.707 | 4.19 | 3.82 | 3.20 |
-| ss | 27 | 3.3 | 1.041 | 8.03 | 0.708 | 4.51 | 4.05 | 2.96 |
+| ss | -40 | 3.0 | 0.990 | 8.64 | 0.976 | 5.47 | 4.36 | 3.12 |
+| ss | -40 | 3.3 | 1.057 | 8.93 | 0.983 | 5.83 | 4.60 | 2.89 |
+| ss | 27 | 3.0 | 0.975 | 7.73 | 0.709 | 4.19 | 3.82 | 3.20 |
+| ss | 27 | 3.3 | 1.041 | 8.03 | 0.710 | 4.51 | 4.05 | 2.96 |
 | ss | 125 | 3.0 | 0.950 | 6.80 | 124 | 2.97 | 3.11 | 3.31 |
 | ss | 125 | 3.3 | 1.040 | 7.10 | 109 | 3.22 | 3.32 | 3.07 |
-| ff | -40 | 3.0 | 0.950 | 8.43 | 0.443 | 6.39 | -0.07 | 3.13 |
-| ff | -40 | 3.3 | 1.042 | 8.73 | 0.436 | 6.82 | 7.01 | 2.89 |
+| ff | -40 | 3.0 | 0.964 | 8.43 | 0.446 | 6.39 | 6.41 | 3.13 |
+| ff | -40 | 3.3 | 1.042 | 8.73 | 0.439 | 6.82 | 7.01 | 2.89 |
 | ff | 27 | 3.0 | 0.952 | 7.45 | 2.36 | 4.89 | 5.38 | 3.20 |
 | ff | 27 | 3.3 | 1.039 | 7.75 | 2.36 | 5.26 | 5.91 | 2.96 |
 | ff | 125 | 3.0 | 0.950 | 6.38 | 904 | 3.46 | 4.33 | 3.31 |
@@ -192,7 +217,7 @@ Written by `python3 -m study.pad_circuit` from build/study/pad_circuit/results.j
 | Arc | Rise (ns) | Fall (ns) | Kit rise (ns) | Kit fall (ns) |
 |---|---|---|---|---|
 | c2p to pad, 1 pF | 3.896 | 3.008 | 1.549 | 1.437 |
-| c2p to pad, 10 pF | 5.121 | 4.142 | 5.444 | 5.294 |
+| c2p to pad, 10 pF | 5.127 | 4.145 | 5.444 | 5.294 |
 | pad to p2c, 24 fF | 0.147 | 0.258 | 0.083 | 0.451 |
 
 | Pad capacitance, driver off, 1 MHz | fF |
