@@ -1,10 +1,11 @@
 import math
-import re
 import subprocess
 
 import pytest
 
+from study.pad_circuit.benches import CONDITIONS, BenchError
 from study.pad_circuit.measure import MeasureError, crossing, delay, ramp_length, sample
+from study.pad_circuit.tables import figure, worst_lines
 
 TIMES = [0.0, 1.0, 2.0, 3.0, 4.0]
 
@@ -113,9 +114,6 @@ def test_discharge_time_matches_the_hand_calculation(tmp_path):
 
 
 # TABLES
-
-from study.pad_circuit.benches import CONDITIONS, BenchError  # noqa: E402
-from study.pad_circuit.tables import figure, worst_lines  # noqa: E402
 
 
 def all_runs(value):

@@ -5,13 +5,13 @@ from oltrig.capacitance import CapacitanceError, pad_capacitance
 from oltrig.flatten import flatten
 from oltrig.netlist import read_subcircuit
 from oltrig.spice import SpiceError, read_raw, run_deck
-from oltrig.stress import FLOATING, Point, StressError, Transient, check, check_transient
+from oltrig.stress import FLOATING, Transient, check_transient
 from oltrig.sweep import pad_sweep
 from oltrig.turnon import TurnOnError, crossing as current_crossing
 from oltrig.turnon import value_at
 from oltrig.well import floating_well
 from study.kit import ngspice_folder
-from study.pad_circuit.measure import MeasureError, crossing, delay, ramp_length, sample
+from study.pad_circuit.measure import crossing, delay, ramp_length, sample
 
 
 class BenchError(Exception):
