@@ -24,12 +24,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 PACKAGE := $(wildcard oltrig/*.py)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-# Cells whose salicide-blocked drains Magic cannot read from GDS get our own
-# extraction, which signoff matches against the schematic.
-PEX_CELLS := oltrig_stack_finger oltrig_stack_array
-PEX := $(PEX_CELLS:%=build/pex/%.spice)
-
-.PHONY: all setup views lvs-extracted study study-check pad-study signoff test update-lef clean
+.PHONY: all setup views study study-check pad-study signoff test update-lef clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -43,29 +38,16 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # LAYOUT AND VIEWS
-views: $(GDS) $(LEF) $(PEX)
+views: $(GDS) $(LEF)
 
 build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) template/padring.json
 	@mkdir -p build
 	$(MAGIC) $< > build/$*.magic.log 2>&1 || { tail -20 build/$*.magic.log; exit 1; }
 	test -s $@
 
-build/pex/%.spice: build/gds/%.gds schematic/%.spice $(PACKAGE) oltrig/extract.tcl $(VENV)/.done
-	@mkdir -p build/pex
-	$(PYTHON) -m oltrig.extract --gds $< --cell $* --schematic schematic/$*.spice --out $@
-
 build/lef/%.lef: build/gds/%.gds schematic/%.spice $(PACKAGE) $(VENV)/.done
 	@mkdir -p build/lef
 	$(PYTHON) -m oltrig.lef --gds $< --cell $* --schematic schematic/$*.spice $(LEF_$*) --out $@
-
-# OWN LVS
-# signoff's lvs cannot read these cells' salicide-blocked drains (see
-# signoff/pending), so netgen matches our extraction against the schematic.
-LVS_oltrig_stack_finger := schematic/oltrig_stack_finger.spice
-LVS_oltrig_stack_array := schematic/oltrig_stack_finger.spice schematic/oltrig_stack_array.spice
-
-lvs-extracted: $(PEX) $(VENV)/.done
-	$(foreach cell,$(PEX_CELLS),$(PYTHON) -m oltrig.lvs --layout build/pex/$(cell).spice $(LVS_$(cell):%=--schematic %) --cell $(cell) --folder build/lvs/$(cell) &&) true
 
 update-lef: $(LEF)
 	cp $(LEF) lef/
@@ -100,7 +82,7 @@ pad-study: build/gds/oltrig_pullup.gds $(VENV)/.done
 # The well-fed bench runs on the trigger's netlist from signoff and takes the
 # pull-up's, also written by `signoff extract`, from build/extracted.
 # signoff exits 0 on SIGNOFF OPEN; the last line is kept so CI shows the verdict.
-signoff: views lvs-extracted build/extracted/oltrig_pullup.spice
+signoff: views build/extracted/oltrig_pullup.spice
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }
 	@echo "Pending rows:"; cat signoff/pending

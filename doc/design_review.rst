@@ -153,12 +153,9 @@ that cover them.
      - high
      - The finger draws no substrate tap but its trigger strip, so its four
        bodies are on trig. The pad draws the guard ring round the array.
-     - The fault ``trigger_tap_contact``. signoff's lvs cannot read the
-       finger's salicide-blocked drains (a ``tool:`` row of
-       ``signoff/pending``), so the fault is caught by ``make
-       lvs-extracted``, which matches our extraction against the schematic
-       with netgen and reports that they do not match
-       (``signoff run signoff/padcells.toml``, faults check).
+     - The fault ``trigger_tap_contact``, which signoff's lvs catches now
+       that it reads the finger (R18, ``signoff run
+       signoff/padcells.toml``, faults check).
    * - R15
      - P1's series device shares no voltage without a gate bias of its own.
        With its gate at iovss a pMOS takes only a few tenths of a volt, and
@@ -181,6 +178,23 @@ that cover them.
        20.9 s on the finger and 17.5 and 23.3 s on the array in two runs
        each. The slices, the pad's transient rows and the ring are not built
        yet and get their lines when they are.
+   * - R18
+     - The pending list held ``tool:`` rows for the finger's and the
+       array's lvs, because Magic reads unsilicided N+ beside a gate as
+       hvndiffres, from which its thick-oxide nFET takes no terminal. A
+       ``tool:`` row can never close, so no release could be cut.
+     - high
+     - The finger lies under the kit's ESD recognition layer, written from
+       a MASKHINTS_ESDID hint, and SalBlock borders every gate edge, so
+       Magic reads each channel as the kit's ESD nFET and extracts it as
+       sg13_hv_nmos. The ``tool:`` rows, ``extracted =`` and our own
+       extraction and netgen match are gone.
+     - signoff's lvs matches the finger (4 devices, 5 ports) and the array
+       (20 devices, 6 ports), and its drc passes both (``signoff run
+       signoff/padcells.toml``). The fault ``esd_marking`` drops the hint
+       and must fail lvs. ``oltrig/finger_layout.py`` fails on silicided
+       N+ at any gate edge and measures the drain ballast and the source
+       block. The datasheet tables the cost (Cost of the ESD marking).
    * - R20
      - The pull-up is released with the pad held just below VDDIO. XPASS_P,
        with its gate on the pad, is off there, and XPASS_N leaves the gate

@@ -11,7 +11,9 @@ from oltrig.layers import LayerError, kit_layers
 # LIMITS
 NWELL_SPACE = 0.62  # NW.d1 of the SG13G2 Layout Rules, NWell space to N+ Activ in ThickGateOx
 VIA1_GAP = 1.0  # project limit on a contact row stretch without Via1
-SILICIDED_AREA = 0.0  # project limit on silicide between a top gate and its SalBlock
+SILICIDED_AREA = 0.0  # project limit on silicide at a gate edge or inside a SalBlock
+BALLAST = 1.45  # unsilicided drain N+ beside the top gate, as the datasheet states it
+SOURCE_BLOCK = 0.33  # unsilicided source N+ beside the bottom gate, as the datasheet states it
 GRID = 0.005
 SEARCH_DEPTH = 5.0  # how far beyond a source edge the NWell is looked for
 
@@ -29,6 +31,7 @@ class FingerError(Exception):
 class Channel:
     frame: kdb.Trans
     active: kdb.Region
+    bottom_gate: kdb.Box
     top_gate: kdb.Box
     source: kdb.Region
     source_contacts: kdb.Region
@@ -105,46 +108,89 @@ def find_channels(layers, dbu):
         source = active & kdb.Region(kdb.Box(box.left, box.bottom, gates[0].left, box.top))
         drain = active & kdb.Region(kdb.Box(gates[-1].right, box.bottom, box.right, box.top))
         local = contacts.inside(kdb.Region(polygon)).transformed(frame)
-        channels.append(Channel(frame, active, gates[-1], source, local.inside(source), local.inside(drain)))
+        channels.append(Channel(frame, active, gates[0], gates[-1], source, local.inside(source), local.inside(drain)))
     return channels
 
 
-# SILICIDE AT THE TOP GATE
+# SILICIDE AT THE GATE EDGES
+# Along a channel the N+ is read in three bands: from the source contacts to
+# the bottom gate, between the gates, and from the top gate to the drain
+# contacts. The Sal.e clearance before a contact row is silicided on purpose.
+# Silicide that touches a gate, lies between the gates or forms an island
+# inside a block counts.
+
+def bands(channel):
+    box = channel.active.bbox()
+    source_end = box.left if channel.source_contacts.is_empty() else channel.source_contacts.bbox().right
+    drain_end = box.right if channel.drain_contacts.is_empty() else channel.drain_contacts.bbox().left
+    return {
+        "source": (source_end, channel.bottom_gate.left),
+        "middle": (channel.bottom_gate.right, channel.top_gate.left),
+        "drain": (channel.top_gate.right, drain_end),
+    }
+
+
+def exposed_pieces(layers, channel, low, high, grid):
+    if high <= low:
+        return []
+    box = channel.active.bbox()
+    band = kdb.Region(kdb.Box(low, box.bottom, high, box.top)) & channel.active
+    blocked = (layers["SalBlock"] + layers["GatPoly"]).transformed(channel.frame)
+    return list((band - blocked).merged().snapped(grid, grid).each())
+
+
+def counts(name, piece, low, high):
+    if name == "source":
+        return piece.right == high or piece.left > low
+    if name == "drain":
+        return piece.left == low or piece.right < high
+    return True
+
 
 def check_silicide(layers, channels, dbu):
     grid = round(GRID / dbu)
     total = 0
     largest, place = 0, ""
+    ballast, source_block = None, None
     for channel in channels:
-        gate = channel.top_gate
-        box = channel.active.bbox()
-        end = box.right
-        if not channel.drain_contacts.is_empty():
-            end = channel.drain_contacts.bbox().left
-        if end <= gate.right:
-            continue
+        for name, (low, high) in bands(channel).items():
+            pieces = exposed_pieces(layers, channel, low, high, grid)
+            boxes = [piece.bbox() for piece in pieces]
+            for piece, piece_box in zip(pieces, boxes):
+                if counts(name, piece_box, low, high):
+                    total += piece.area()
+                    if piece.area() > largest:
+                        largest, place = piece.area(), where(channel.frame, piece_box.center(), dbu)
 
-        band = kdb.Region(kdb.Box(gate.right, box.bottom, end, box.top)) & channel.active
-        blocked = (layers["SalBlock"] + layers["GatPoly"]).transformed(channel.frame)
-        exposed = (band - blocked).merged().snapped(grid, grid)
-
-        # The Sal.e clearance before the contacts is silicided on purpose and
-        # is left out. Strips at the gate and islands in the block count.
-        for piece in exposed.each():
-            piece_box = piece.bbox()
-            if piece_box.left == gate.right or piece_box.right < end:
-                total += piece.area()
-                if piece.area() > largest:
-                    largest, place = piece.area(), where(channel.frame, piece_box.center(), dbu)
+            # Unsilicided length from the gate to the silicide before the contacts
+            beyond = [box for box in boxes if not counts(name, box, low, high)]
+            if name == "drain":
+                length = min([box.left for box in beyond] + [high]) - low
+                ballast = length if ballast is None else min(ballast, length)
+            elif name == "source":
+                length = high - max([box.right for box in beyond] + [low])
+                source_block = length if source_block is None else min(source_block, length)
 
     area = round(total * dbu * dbu, 6)
+    figures = {
+        "gates": 2 * len(channels),
+        "silicided_area_um2": area,
+        "ballast_um": None if ballast is None else round(ballast * dbu, 6),
+        "source_block_um": None if source_block is None else round(source_block * dbu, 6),
+    }
     failures = []
     if area > SILICIDED_AREA:
         failures.append(
-            f"silicided_area_um2 = {area:g} of silicided drain N+ beside the top gate at {place} "
+            f"silicided_area_um2 = {area:g} of silicided N+ at a gate edge or inside a SalBlock at {place} "
             f"(limit {SILICIDED_AREA:g})"
         )
-    return {"top_gates": len(channels), "silicided_area_um2": area}, failures
+    if ballast is not None and ballast < round(BALLAST / dbu):
+        failures.append(f"ballast_um = {figures['ballast_um']:g} of unsilicided drain N+ (limit {BALLAST:g})")
+    if source_block is not None and source_block < round(SOURCE_BLOCK / dbu):
+        failures.append(
+            f"source_block_um = {figures['source_block_um']:g} of unsilicided source N+ (limit {SOURCE_BLOCK:g})"
+        )
+    return figures, failures
 
 
 # VIA1 ALONG THE CONTACT ROWS

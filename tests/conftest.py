@@ -182,9 +182,9 @@ def built_gds(tmp_path_factory):
 
 
 # EXTRACTED NETLISTS
-# The finger and array benches run on our own extraction and the trigger
-# cells' study on the netlist that `signoff extract` writes. Tests make both
-# with the Makefile's rules and fail when they cannot be made.
+# The benches and the Eq. (1) study run on the netlists that `signoff
+# extract` writes. Tests make them with the Makefile's rules and fail when
+# they cannot be made.
 
 def make_file(target):
     made = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True)
@@ -194,11 +194,6 @@ def make_file(target):
     if not path.is_file():
         pytest.fail(f"make {target} left no {path.name}")
     return path
-
-
-@pytest.fixture(scope="session")
-def extracted_netlist():
-    return lambda cell: make_file(f"build/pex/{cell}.spice")
 
 
 @pytest.fixture(scope="session")

@@ -14,8 +14,8 @@ STEP = 0.01
 
 
 @pytest.fixture
-def extracted(extracted_netlist):
-    return extracted_netlist(CELL)
+def extracted(signoff_netlist):
+    return signoff_netlist(CELL)
 
 
 # SECOND SIMULATION

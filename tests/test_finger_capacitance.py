@@ -11,8 +11,8 @@ BIAS = {"pad": 3.3, "gate_top": 3.3, "gate_bottom": 0.0, "trig": 0.0, "iovss": 0
 
 
 @pytest.fixture
-def extracted(extracted_netlist):
-    return extracted_netlist(CELL)
+def extracted(signoff_netlist):
+    return signoff_netlist(CELL)
 
 
 def test_schematic_capacitance_matches_extraction(tmp_path, header, extracted):

@@ -47,9 +47,11 @@ def test_built_finger_passes(built_gds):
     assert result.returncode == 0, result.stderr
     figures = read_figures(result.stdout)
     assert figures["silicided_area_um2"] == "0"
+    assert float(figures["ballast_um"]) == finger_layout.BALLAST
+    assert float(figures["source_block_um"]) == finger_layout.SOURCE_BLOCK
     assert float(figures["via1_gap_um"]) <= finger_layout.VIA1_GAP
     assert float(figures["nwell_gap_um"]) == finger_layout.NWELL_SPACE
-    assert figures["top_gates"] == figures["sources"] == "2"
+    assert figures["gates"] == "4" and figures["sources"] == "2"
     assert figures["contact_rows"] == "4"
     assert figures["ties"] == figures["joined_ties"] != "0"
     assert figures["open_actives"] == figures["floating_wells"] == "0"
@@ -60,9 +62,11 @@ def test_built_array_passes(built_gds):
     assert result.returncode == 0, result.stderr
     figures = read_figures(result.stdout)
     assert figures["silicided_area_um2"] == "0"
+    assert float(figures["ballast_um"]) == finger_layout.BALLAST
+    assert float(figures["source_block_um"]) == finger_layout.SOURCE_BLOCK
     assert float(figures["via1_gap_um"]) <= finger_layout.VIA1_GAP
     assert float(figures["nwell_gap_um"]) == finger_layout.NWELL_SPACE
-    assert figures["top_gates"] == figures["sources"] == "10"
+    assert figures["gates"] == "20" and figures["sources"] == "10"
     assert figures["contact_rows"] == "20"
     assert figures["ties"] == figures["joined_ties"] != "0"
     assert figures["open_actives"] == figures["floating_wells"] == "0"
@@ -74,6 +78,7 @@ def test_built_array_passes(built_gds):
     "patch, figure",
     [
         ("salblock", "silicided_area_um2"),
+        ("source_salblock", "silicided_area_um2"),
         ("drain_via1", "via1_gap_um"),
         ("source_nwell", "nwell_gap_um"),
         ("tie_contacts", "floating_wells"),
@@ -102,13 +107,20 @@ def test_layout_bug_fails(tmp_path, patch, figure):
 # A mirrored finger 4 um wide drawn in nm like the real one, with the left
 # and right half given their own SalBlock, drain Via1 and well edge.
 
-CENTRE = 6480
+CENTRE = 6900
 BOTTOM, TOP = 2160, 6160
 RING = 1540
 RING_TOP = TOP + 620 + RING
 STEP = 4000  # where a stepped well edge steps
 ROW_LOW, ROW_HIGH = 2360, 5920
-SALBLOCK = (4000, 5650)
+BOTTOM_GATE = (2920, 3520)
+TOP_GATE = (4020, 4620)
+SOURCE_CONTACT = (2230, 2390)
+DRAIN_CONTACT = (6270, 6430)
+SOURCE_SALBLOCK = (2590, 3010)
+MIDDLE_SALBLOCK = (3430, 4110)
+DRAIN_SALBLOCK = (4530, 6070)
+SALBLOCK = [SOURCE_SALBLOCK, MIDDLE_SALBLOCK, DRAIN_SALBLOCK]
 CUT, PITCH, SPACE = 190, 410, 220
 
 
@@ -132,16 +144,16 @@ def draw_half(add, salblock, drain_vias, well_edge, joined):
     add("NWell", 0, 0, lower, STEP)
     add("NWell", 0, STEP, upper, RING_TOP)
     add("Activ", 620, 2290, 920, 6030)
-    add("Activ", 2160, BOTTOM, 6080, TOP)
-    add("GatPoly", 2500, BOTTOM - 180, 3100, TOP + 180)
-    add("GatPoly", 3600, BOTTOM - 180, 4200, TOP + 180)
+    add("Activ", 2160, BOTTOM, 6500, TOP)
+    add("GatPoly", BOTTOM_GATE[0], BOTTOM - 180, BOTTOM_GATE[1], TOP + 180)
+    add("GatPoly", TOP_GATE[0], BOTTOM - 180, TOP_GATE[1], TOP + 180)
     for left, right in salblock:
-        add("SalBlock", left, BOTTOM - 380, right, TOP + 200)
+        add("SalBlock", left, BOTTOM - 380, right, TOP + 380)
 
     for low, high in contact_cuts():
         add("Cont", 690, low, 850, high)
-        add("Cont", 2230, low, 2390, high)
-        add("Cont", 5850, low, 6010, high)
+        add("Cont", SOURCE_CONTACT[0], low, SOURCE_CONTACT[1], high)
+        add("Cont", DRAIN_CONTACT[0], low, DRAIN_CONTACT[1], high)
 
     # Source and tie metal
     if joined:
@@ -153,14 +165,14 @@ def draw_half(add, salblock, drain_vias, well_edge, joined):
         add("Via1", 1240, low, 1430, high)
 
     # Drain metal
-    add("Metal1", 4940, 2310, 6060, 6010)
+    add("Metal1", 5360, 2310, 6480, 6010)
     for low, high in drain_vias:
-        add("Via1", 5020, low, 5210, high)
+        add("Via1", 5440, low, 5630, high)
 
 
 def write_finger(
     path,
-    salblock=([SALBLOCK], [SALBLOCK]),
+    salblock=(SALBLOCK, SALBLOCK),
     drain_vias=(None, None),
     well_edges=(RING, RING),
     joined=True,
@@ -189,10 +201,10 @@ def write_finger(
     add("NWell", 0, 0, 2 * CENTRE, RING)
     add("NWell", 0, TOP + 620, 2 * CENTRE, RING_TOP)
     if strip:
-        add("Activ", 6330, 2290, 6630, 6030)
-        add("pSD", 6300, 2260, 6660, 6060)
+        add("Activ", 6750, 2290, 7050, 6030)
+        add("pSD", 6720, 2260, 7080, 6060)
         for low, high in contact_cuts():
-            add("Cont", 6400, low, 6560, high)
+            add("Cont", 6820, low, 6980, high)
 
     name = "finger"
     if subcell:
@@ -212,8 +224,10 @@ def test_synthetic_finger_passes(tmp_path):
     figures, failures = check_finger(tmp_path)
     assert failures == []
     assert figures == {
-        "top_gates": 2,
+        "gates": 4,
         "silicided_area_um2": 0,
+        "ballast_um": 1.45,
+        "source_block_um": 0.33,
         "contact_rows": 4,
         "via1_gap_um": 0.22,
         "sources": 2,
@@ -243,19 +257,33 @@ def test_orientation_and_subcell_keep_figures(tmp_path, trans, subcell):
     assert figures == plain
 
 
-# SILICIDE AT THE TOP GATE
+# SILICIDE AT THE GATE EDGES
 
-def test_salblock_at_gate_edge_passes(tmp_path):
-    edge = [(4200, SALBLOCK[1])]
-    figures, failures = check_finger(tmp_path, salblock=(edge, edge))
+def blocks(source=SOURCE_SALBLOCK, middle=MIDDLE_SALBLOCK, drain=DRAIN_SALBLOCK):
+    return [block for block in (source, middle, drain) if block is not None]
+
+
+def test_salblock_at_gate_edges_passes(tmp_path):
+    edges = blocks(source=(SOURCE_SALBLOCK[0], BOTTOM_GATE[0]), drain=(TOP_GATE[1], DRAIN_SALBLOCK[1]))
+    figures, failures = check_finger(tmp_path, salblock=(edges, edges))
     assert failures == []
     assert figures["silicided_area_um2"] == 0
 
 
 @pytest.mark.parametrize("side", [0, 1], ids=["left", "right"])
-def test_five_nm_silicide_fails(tmp_path, side):
-    salblock = [[SALBLOCK], [SALBLOCK]]
-    salblock[side] = [(4205, SALBLOCK[1])]
+@pytest.mark.parametrize(
+    "shortened",
+    [
+        {"source": (SOURCE_SALBLOCK[0], BOTTOM_GATE[0] - 5)},
+        {"middle": (BOTTOM_GATE[1] + 5, MIDDLE_SALBLOCK[1])},
+        {"middle": (MIDDLE_SALBLOCK[0], TOP_GATE[0] - 5)},
+        {"drain": (TOP_GATE[1] + 5, DRAIN_SALBLOCK[1])},
+    ],
+    ids=["source", "middle-bottom", "middle-top", "drain"],
+)
+def test_five_nm_silicide_at_a_gate_fails(tmp_path, side, shortened):
+    salblock = [blocks(), blocks()]
+    salblock[side] = blocks(**shortened)
     figures, failures = check_finger(tmp_path, salblock=salblock)
     assert figures["silicided_area_um2"] == pytest.approx(0.005 * 4.0)
     assert len(failures) == 1 and failures[0].startswith("silicided_area_um2 = 0.02 ")
@@ -263,15 +291,51 @@ def test_five_nm_silicide_fails(tmp_path, side):
 
 def test_missing_salblock_fails(tmp_path):
     figures, failures = check_finger(tmp_path, salblock=([], []))
-    assert figures["silicided_area_um2"] == pytest.approx(2 * (5850 - 4200) * 4000 * 1e-6)
+    source = BOTTOM_GATE[0] - SOURCE_CONTACT[1]
+    middle = TOP_GATE[0] - BOTTOM_GATE[1]
+    drain = DRAIN_CONTACT[0] - TOP_GATE[1]
+    assert figures["silicided_area_um2"] == pytest.approx(2 * (source + middle + drain) * 4000 * 1e-6)
     assert failures[0].startswith("silicided_area_um2")
 
 
 def test_silicide_island_in_salblock_fails(tmp_path):
-    split = [(SALBLOCK[0], 4800), (4805, SALBLOCK[1])]
-    figures, failures = check_finger(tmp_path, salblock=([SALBLOCK], split))
+    split = [SOURCE_SALBLOCK, MIDDLE_SALBLOCK, (DRAIN_SALBLOCK[0], 5300), (5305, DRAIN_SALBLOCK[1])]
+    figures, failures = check_finger(tmp_path, salblock=(SALBLOCK, split))
     assert figures["silicided_area_um2"] == pytest.approx(0.005 * 4.0)
+    assert figures["ballast_um"] == 1.45
     assert failures[0].startswith("silicided_area_um2")
+
+
+# BALLAST AND SOURCE BLOCK LENGTHS
+
+@pytest.mark.parametrize(
+    "ends, worst",
+    [((6070, 6065), 1.445), ((6065, 6070), 1.445), ((6070, 6075), 1.45), ((6075, 6070), 1.45)],
+    ids=["1450-1445", "1445-1450", "1450-1455", "1455-1450"],
+)
+def test_ballast_reports_shortest_drain(tmp_path, ends, worst):
+    salblock = tuple(blocks(drain=(DRAIN_SALBLOCK[0], end)) for end in ends)
+    figures, failures = check_finger(tmp_path, salblock=salblock)
+    assert figures["ballast_um"] == worst
+    if worst < finger_layout.BALLAST:
+        assert len(failures) == 1 and failures[0].startswith(f"ballast_um = {worst:g} ")
+    else:
+        assert failures == []
+
+
+@pytest.mark.parametrize(
+    "starts, worst",
+    [((2590, 2595), 0.325), ((2595, 2590), 0.325), ((2590, 2585), 0.33), ((2585, 2590), 0.33)],
+    ids=["330-325", "325-330", "330-335", "335-330"],
+)
+def test_source_block_reports_shortest_source(tmp_path, starts, worst):
+    salblock = tuple(blocks(source=(start, SOURCE_SALBLOCK[1])) for start in starts)
+    figures, failures = check_finger(tmp_path, salblock=salblock)
+    assert figures["source_block_um"] == worst
+    if worst < finger_layout.SOURCE_BLOCK:
+        assert len(failures) == 1 and failures[0].startswith(f"source_block_um = {worst:g} ")
+    else:
+        assert failures == []
 
 
 def test_no_strip_means_no_top_gate(tmp_path):

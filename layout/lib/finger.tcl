@@ -38,14 +38,20 @@ proc stack_finger {} {
 
     # BALLAST
     # The drain contacts stand 1.65 um from the top gate. SalBlock covers the
-    # drain from 0.2 um over the gate to Sal.e short of the contacts, so 1.45 um
-    # of unsilicided N+ lies in series with every part of the junction and a
-    # snapping channel spreads its current along the width. The overlap keeps a
-    # misaligned block from leaving silicide at the gate edge. The source stays
-    # silicided with its contacts at Cnt.f from the gate, because a source
-    # ballast costs drive at 0.4 V and the drain ballast alone spreads the current.
+    # drain from the gate to Sal.e short of the contacts, so 1.45 um of
+    # unsilicided N+ lies in series with every part of the junction and a
+    # snapping channel spreads its current along the width.
     set drain_contact_gap 1.65
-    set salblock_overlap 0.2
+
+    # SALBLOCK AT EVERY GATE EDGE
+    # The kit's extraction takes a thick-oxide nFET under the ESD marking for
+    # an ESD device only where unsilicided N+ meets both sides of its gate. The
+    # blocks overlap each gate edge by as much as leaves Sal.b of silicided poly
+    # along the gate, so the gates keep their silicide. The source block is
+    # then as narrow as Sal.a allows, and the source contacts stand Sal.e
+    # beyond it.
+    set salblock_overlap [expr {($length - [rule Sal.b]) / 2.0}]
+    set source_block [expr {[rule Sal.a] - $salblock_overlap}]
 
     # N-WELL RING
     # The well closes round the finger, as wide at the ends as beside the sources,
@@ -61,7 +67,7 @@ proc stack_finger {} {
     # the mirror image about the strip centre.
     set source_left [expr {$ring + [rule NW.d1]}]
     set source_contact_left [expr {$source_left + [rule Cnt.c]}]
-    set gate_bottom_left [expr {$source_contact_left + [rule Cnt.a] + [rule Cnt.f]}]
+    set gate_bottom_left [expr {$source_contact_left + [rule Cnt.a] + [rule Sal.e] + $source_block}]
     set shared_left [expr {$gate_bottom_left + $length}]
     set gate_top_left [expr {$shared_left + $shared}]
     set drain_left [expr {$gate_top_left + $length}]
@@ -88,24 +94,35 @@ proc stack_finger {} {
     paint_mirrored hvnmos $gate_top_left $bottom $drain_left $top
 
     # Each gate is contacted at one end only: the bottom gate below the active
-    # and the top gate above it, so the two Metal1 straps never cross.
-    paint_mirrored poly $gate_bottom_left [expr {$bottom - 0.62}] $shared_left $bottom
+    # and the top gate above it, so the two Metal1 straps never cross. The
+    # SalBlock covers every gate end cap by Sal.c, and the poly that leads to
+    # the contacts runs Sal.d clear of it.
+    set block_reach [expr {[rule Gat.c] + [rule Sal.c]}]
+    set lead [expr {[rule Cnt.a] + 2 * [rule Cnt.d]}]
+    set bottom_lead [expr {$bottom - $block_reach - [rule Sal.d] - $lead}]
+    set top_lead [expr {$top + $block_reach + [rule Sal.d]}]
+    paint_mirrored poly $gate_bottom_left $bottom_lead $shared_left $bottom
     paint_mirrored poly $gate_bottom_left $top $shared_left [expr {$top + [rule Gat.c]}]
-    paint_mirrored poly [expr {$gate_bottom_left - 0.5}] [expr {$bottom - 0.62}] $shared_left [expr {$bottom - 0.32}]
-    paint_mirrored poly $gate_top_left $top $drain_left [expr {$top + 0.82}]
+    paint_mirrored poly [expr {$gate_bottom_left - 0.5}] $bottom_lead $shared_left [expr {$bottom_lead + $lead}]
+    paint_mirrored poly $gate_top_left $top $drain_left [expr {$top_lead + $lead}]
     paint_mirrored poly $gate_top_left [expr {$bottom - [rule Gat.c]}] $drain_left $bottom
-    paint_mirrored poly $gate_top_left [expr {$top + 0.52}] [expr {$drain_left + 0.5}] [expr {$top + 0.82}]
+    paint_mirrored poly $gate_top_left $top_lead [expr {$drain_left + 0.5}] [expr {$top_lead + $lead}]
 
-    # DRAIN SALBLOCK
-    # The block reaches Sal.c past the active and past the top gate's end cap.
+    # SALBLOCK AND ESD MARKING
     set hints {}
-    foreach {x1 x2} [list [expr {$drain_left - $salblock_overlap}] [expr {$drain_contact_left - [rule Sal.e]}]] {
+    set blocks [list \
+        [expr {$gate_bottom_left - $source_block}] [expr {$gate_bottom_left + $salblock_overlap}] \
+        [expr {$shared_left - $salblock_overlap}] [expr {$gate_top_left + $salblock_overlap}] \
+        [expr {$drain_left - $salblock_overlap}] [expr {$drain_contact_left - [rule Sal.e]}]]
+    foreach {x1 x2} $blocks {
         foreach {left right} [list $x1 $x2 {*}[mirror $x1 $x2]] {
-            box [to_um $left] [to_um [expr {$bottom - [rule Gat.c] - [rule Sal.c]}]] [to_um $right] [to_um [expr {$top + [rule Sal.c]}]]
+            box [to_um $left] [to_um [expr {$bottom - $block_reach}]] [to_um $right] [to_um [expr {$top + $block_reach}]]
             lappend hints {*}[box values]
         }
     }
     property MASKHINTS_SBLK $hints
+    box [to_um $source_left] [to_um $bottom] [to_um [expr {2 * $centre - $source_left}]] [to_um $top]
+    property MASKHINTS_ESDID [box values]
 
     # SOURCE AND DRAIN CONTACTS
     mirror_contacts hvndiff hvndc $source_contact_left $row_bottom [expr {$source_contact_left + [rule Cnt.a]}] $row_top
@@ -126,12 +143,12 @@ proc stack_finger {} {
     # The top strap runs to both edges, so abutting fingers share gate_top. The
     # bottom strap stops short of them, because the array drives some bottom
     # gates and holds the others off.
-    set bottom_gate_contact [expr {$bottom - 0.55}]
+    set bottom_gate_contact [expr {$bottom_lead + [rule Cnt.d]}]
     set bottom_strap [list [expr {$gate_bottom_left - 0.48}] $bottom_gate_contact [expr {2 * $centre - $gate_bottom_left + 0.48}] [expr {$bottom_gate_contact + 0.16}]]
     paint_mirrored pc [expr {$gate_bottom_left - 0.43}] $bottom_gate_contact [expr {$shared_left - [rule Cnt.d]}] [expr {$bottom_gate_contact + [rule Cnt.a]}]
     paint_rect metal1 {*}$bottom_strap
 
-    set top_gate_contact [expr {$top + 0.59}]
+    set top_gate_contact [expr {$top_lead + [rule Cnt.d]}]
     paint_mirrored pc [expr {$gate_top_left + [rule Cnt.d]}] $top_gate_contact [expr {$drain_left + 0.43}] [expr {$top_gate_contact + [rule Cnt.a]}]
     set top_strap [list 0 $top_gate_contact $cell_width [expr {$top_gate_contact + 0.16}]]
     paint_rect metal1 {*}$top_strap
@@ -167,9 +184,11 @@ proc stack_finger {} {
     # trig climbs to Metal2 over the gate_top strap and leaves the top edge on
     # Metal1, under the iovss crossing.
     via1_area [expr {$centre - 0.1}] [expr {$top + 0.14}] [expr {$centre + 0.1}] [expr {$top + 0.34}]
-    via1_area [expr {$centre - 0.1}] [expr {$top + 0.98}] [expr {$centre + 0.1}] [expr {$top + 1.18}]
-    paint_rect metal2 [expr {$centre - 0.15}] [expr {$top + 0.09}] [expr {$centre + 0.15}] [expr {$top + 1.23}]
-    paint_rect metal1 [expr {$centre - 0.15}] [expr {$top + 0.93}] [expr {$centre + 0.15}] $cell_top
+    set exit_bottom [expr {$top_gate_contact + [rule Cnt.a] + [rule M1.b]}]
+    set exit_via [expr {$exit_bottom + [rule V1.c1]}]
+    via1_area [expr {$centre - 0.1}] $exit_via [expr {$centre + 0.1}] [expr {$exit_via + 0.2}]
+    paint_rect metal2 [expr {$centre - 0.15}] [expr {$top + 0.09}] [expr {$centre + 0.15}] [expr {$exit_via + 0.2 + [rule M2.c1]}]
+    paint_rect metal1 [expr {$centre - 0.15}] $exit_bottom [expr {$centre + 0.15}] $cell_top
 
     # PORTS
     port_label pad metal2 1 [expr {$centre - 0.5}] 0.5 [expr {$centre + 0.5}] 1.5

@@ -25,7 +25,9 @@ array set kit_rules {
     NW.f1   0.62
     pSD.d   0.18
     Sal.a   0.42
+    Sal.b   0.42
     Sal.c   0.20
+    Sal.d   0.20
     Sal.e   0.20
     Slt.c   30.0
     V1.a    0.19

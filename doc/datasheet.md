@@ -2,14 +2,14 @@
 
 ## Stack finger and array
 
-The pull-down of the pad is oltrig_stack_array, five copies of oltrig_stack_finger placed side by side. A finger is two stacked thick-oxide nMOS channels of 24/0.6 um, mirrored about the P+ trigger strip that lies between the two drains. From the strip outwards each half holds the drain, the top gate, the shared middle N+, the bottom gate and the source. An N-well ring closes round the whole finger beyond the sources. The pad stripe on Metal2 covers both drains and leaves at the bottom edge. Two iovss stripes on Metal2 cover the sources and meet in a crossing along the top edge, so each reaches its own bus on Metal2 alone. Because pad enters at the bottom and iovss leaves at the top, the Metal2 path is about equally long at every point along the width. Via1 runs the whole length of every source and drain beside its contact row, so the current crosses each Metal1 column sideways.
+The pull-down of the pad is oltrig_stack_array, five copies of oltrig_stack_finger placed side by side. A finger is two stacked thick-oxide nMOS channels of 24/0.6 um, mirrored about the P+ trigger strip that lies between the two drains. From the strip outwards each half holds the drain, the top gate, the shared middle N+, the bottom gate and the source. The finger lies under the kit's ESD recognition layer, and SalBlock borders every gate edge. An N-well ring closes round the whole finger beyond the sources. The pad stripe on Metal2 covers both drains and leaves at the bottom edge. Two iovss stripes on Metal2 cover the sources and meet in a crossing along the top edge, so each reaches its own bus on Metal2 alone. Because pad enters at the bottom and iovss leaves at the top, the Metal2 path is about equally long at every point along the width. Via1 runs the whole length of every source and drain beside its contact row, so the current crosses each Metal1 column sideways.
 
 The array abuts the fingers on a Metal2 pad bar below them and joins their trigger exits with a Metal1 trig bus above. Its 240 um of channel width (5 fingers x 2 x 24 um) matches the paper. The first finger is driven and sinks the 4 mA class at 0.4 V on its own. The other four hold their bottom gates on gate_esd, which the pad keeps at iovss, so they conduct only in an ESD event. The top gates of all five are on gate_top.
 
 | Cell | Size (um) | Channel width (um) |
 |---|---|---|
-| oltrig_stack_finger | 12.96 x 29.66 | 48 |
-| oltrig_stack_array | 64.80 x 33.26 | 240, one driven finger and four ESD-only fingers |
+| oltrig_stack_finger | 13.80 x 29.66 | 48 |
+| oltrig_stack_array | 69.00 x 33.26 | 240, one driven finger and four ESD-only fingers |
 
 ![Layout of oltrig_stack_finger with the kit's layer colours](finger_layout.png)
 
@@ -32,17 +32,46 @@ The array abuts the fingers on a Metal2 pad bar below them and joins their trigg
 | trig | Metal1 | inout | the trig bus along the top edge |
 | iovss | Metal2 | ground | the joined crossings of the fingers, labelled at the left edge |
 
-### Ballast
+### Ballast and ESD marking
 
-A snapping channel would otherwise gather its current into a narrow filament. We put unsilicided N+ in series with every part of the drain junction to spread the current along the width, and we leave the source silicided, because a source ballast costs drive at the low output level and the drain ballast alone spreads the current. The SalBlock overlaps the top gate so that a misaligned block cannot leave silicide at the gate edge.
+A snapping channel would otherwise gather its current into a narrow filament. We put unsilicided N+ in series with every part of the drain junction to spread the current along the width.
 
-| Drain and source geometry | Value (um) | Rule (SG13G2 Layout Rules) |
+The finger lies under the kit's ESD recognition layer (Recog.esd), which Magic writes from a MASKHINTS_ESDID box over the finger's active area. Magic's SG13G2 rules read a thick-oxide nFET under that layer as an ESD device and extract it as sg13_hv_nmos, but only where unsilicided N+ meets both sides of its gate. SalBlock therefore borders every gate edge, on the source side of the bottom gate, over the shared middle N+ and on the drain. signoff's own lvs and extraction then read the finger and the array, and no extraction of ours is needed.
+
+Each block overlaps its gate edge by 0.09 um, which is as much as leaves Sal.b of silicided poly along the middle of the 0.6 um gate, so the gates keep their silicide. The source block is as narrow as Sal.a allows, and the source contacts stand Sal.e beyond it. Every block reaches Sal.c past the active and past the gate end caps, and the poly leads to the gate contacts run Sal.d clear of the blocks.
+
+| Drain, middle and source geometry | Value (um) | Rule (SG13G2 Layout Rules, SalBlock rules) |
 |---|---|---|
 | drain contacts to the top gate | 1.65 | |
-| SalBlock over the top gate | 0.2 | |
-| SalBlock short of the drain contacts | 0.2 | Sal.e, SalBlock rules |
-| unsilicided drain N+ between the gate and the block edge | 1.45 | |
-| source contacts to the bottom gate | 0.11 | Cnt.f, Cont rules |
+| unsilicided drain N+ from the top gate to the block edge (ballast_um) | 1.45 | Sal.e, the block short of the contacts |
+| SalBlock over each gate edge | 0.09 | Sal.b, silicided poly left along the gate |
+| unsilicided middle N+ between the gates | 0.5 | |
+| unsilicided source N+ from the bottom gate to the block edge (source_block_um) | 0.33 | Sal.a, the block's width with its overlap |
+| source contacts to the bottom gate | 0.53 | Sal.e, the contacts beyond the block |
+| SalBlock past the active at either end | 0.38 | Sal.c, past the gate end caps |
+
+Our layout check, oltrig/finger_layout.py, measures ballast_um and source_block_um from the GDS and fails on silicided N+ at any gate edge, between the gates or inside a block. pytest runs it on the built finger and array.
+
+### Cost of the ESD marking
+
+The table compares the finger and array of 8cff914, which had a drain block only and were read by an extraction of ours with SalBlock set aside, with the cells drawn as above and read by signoff's extraction. The sink current and the pad capacitance are from `signoff sim signoff/padcells.toml array_dc --corner tt --at temp=27 --at vddio=3.3`, run on each revision. The gate figures are from `python3 -m study.gate_delay` on the finger's GDS of each revision, which reads each gate's resistance from the drawn poly (oltrig/gate_line.py) and steps a ladder of the bottom gate with the finger's devices as its load.
+
+| Figure | 8cff914 | ESD marking |
+|---|---|---|
+| finger size (um) | 12.96 x 29.66 | 13.80 x 29.66 |
+| array size (um) | 64.80 x 33.26 | 69.00 x 33.26 |
+| array sink current at 0.4 V, tt, 27 C, VDDIO 3.3 V (mA) | 4.8453 | 4.8453 |
+| unsilicided N+ in series with each channel (Ohm) | 4.05 | 6.37 |
+| array pad capacitance at VDDIO, tt, 27 C (fF) | 409.17 | 369.81 |
+| bottom gate, contact to far end (Ohm) | 284.6 | 409.5 |
+| top gate, contact to far end (Ohm) | 428.1 | 409.5 |
+| delay added at the bottom gate's far end (ps) | 5.87 | 8.88 |
+
+- The cells grow by 0.42 um on each side of a finger, the source block and its Sal.e clearance.
+- Neither netlist holds the unsilicided N+, so the sink current does not move. By hand, the series resistance is the unsilicided length (1.45 um of drain, and now also 0.5 um of middle and 0.33 um of source N+) over the 24 um width at 67 Ohm per square, the kit's Magic extraction rules. At the sink point each channel carries 2.42 mA through about 165 Ohm, so the sink current is about 2.4 % lower than the bench gives for 8cff914 and about 3.7 % lower with the ESD marking. Beside its share of that resistance, the source block lowers the gate drive by 2.2 mV, which costs under 0.1 % of the current.
+- The pad capacitance falls by 39 fF because signoff's netlist sets pre_layout=0 on every device, which takes the model's own gate fringe capacitance out on the understanding that the extraction holds it. The array bench's measurement, run once on signoff's netlist with pre_layout=0 removed, gives 408.88 fF, and on 8cff914's netlist with pre_layout=0 added 370.09 fF, so the drawing itself moves the pad capacitance by under 0.3 fF. Magic's extraction adds no matching capacitance between the gate and the drain (4.2 fF from pad to gate_top in both netlists), so the figure from signoff's netlist may be up to 39 fF low.
+- Each gate is contacted at one end, and its resistance is the kit's 7 Ohm per square for silicided poly (rsil, typical) times the squares of silicided poly from the contact to the far end of the channel. Along the channel the silicide is 0.42 um wide between the blocks, so each gate has 24 / 0.42 = 57.1 squares there and 1.35 in its lead. In 8cff914 the bottom gate had 0.6 um of silicide and the top gate 0.4 um under the drain block's 0.2 um overlap.
+- By hand, a distributed line of resistance R and capacitance C behind a lead of resistance R_lead reaches half its step at 0.377 R C + 0.693 R_lead C. With the bottom device's oxide capacitance over the channel (67 fF, from the kit's oxide thickness of 7.43 nm) that is 10.5 ps with the ESD marking, against 8.88 ps simulated, because the gate holds less than its oxide capacitance below threshold. tests/test_gate_line.py holds the simulation to this hand figure within 35 % and to the linear line's formula within 3 %. The added delay is small against the predriver's edges, so we contact each gate at one end only.
 
 ### N-well ring
 
@@ -52,31 +81,31 @@ The ring forms an N-well to substrate junction between iovss and trig. We measur
 
 | Cell | N-well area (um2) | N-well perimeter (um) |
 |---|---|---|
-| oltrig_stack_finger | 117.66 | 152.80 |
-| oltrig_stack_array | 588.28 | 537.44 |
+| oltrig_stack_finger | 120.24 | 156.16 |
+| oltrig_stack_array | 601.22 | 554.24 |
 
 Neither the schematic nor our extraction holds a diode for this junction, so every trigger current quoted in this datasheet leaves it out. In normal operation trig is held at iovss and the junction has no bias. When the trigger current lifts trig in an ESD event, the junction is forward biased alongside the sources and takes part of that current.
 
 ### Results
 
-The array's bench, benches/array_dc.py, solves the finger's four operating points with gate_esd at 0 V and runs one AC point for the pad capacitance, with the pad at VDDIO and every gate off. The figures below are from `signoff sim signoff/padcells.toml array_dc --corner X --at temp=-40,27,125` on our extraction of the array.
+The array's bench, benches/array_dc.py, solves the finger's four operating points with gate_esd at 0 V and runs one AC point for the pad capacitance, with the pad at VDDIO and every gate off. The figures below are from `signoff sim signoff/padcells.toml array_dc --corner X --at temp=-40,27,125` on signoff's extraction of the array, at the revision that brought the ESD marking.
 
 | Corner | Temp (C) | isink_ma at VDDIO 3.0 V | isink_ma at VDDIO 3.3 V | pad_cap_ff at VDDIO 3.3 V |
 |---|---|---|---|---|
-| tt | -40 | 5.89 | 6.28 | 408 |
-| tt | 27 | 4.51 | 4.85 | 409 |
-| tt | 125 | 3.19 | 3.46 | 411 |
-| ss | -40 | 5.47 | 5.83 | 425 |
-| ss | 27 | 4.19 | 4.51 | 427 |
-| ss | 125 | 2.97 | 3.22 | 430 |
-| ff | -40 | 6.39 | 6.82 | 390 |
-| ff | 27 | 4.89 | 5.26 | 391 |
-| ff | 125 | 3.46 | 3.75 | 393 |
+| tt | -40 | 5.89 | 6.28 | 368 |
+| tt | 27 | 4.51 | 4.85 | 370 |
+| tt | 125 | 3.19 | 3.46 | 372 |
+| ss | -40 | 5.47 | 5.83 | 386 |
+| ss | 27 | 4.19 | 4.51 | 388 |
+| ss | 125 | 2.97 | 3.22 | 391 |
+| ff | -40 | 6.39 | 6.82 | 350 |
+| ff | 27 | 4.89 | 5.26 | 352 |
+| ff | 125 | 3.46 | 3.75 | 354 |
 
 - One driven finger meets the 4 mA class at tt, 27 C and VDDIO 3.3 V (the row array_sink). At 125 C it gives 2.97 to 3.75 mA, so a pad that must sink 4 mA hot needs a second driven finger.
 - stress_ratio is 1.000 at VDDIO 3.3 V and 0.909 to 0.939 at 3.0 V at every corner and temperature, as for the finger, because the top gate sits at VDDIO over a source at 0 V.
-- The pad capacitance of one finger is 69.27 fF from the schematic and 80.35 fF from our extraction (tt, 27 C, pad and gate_top at 3.3 V, `pytest tests/test_finger_capacitance.py -s`). The difference is 11.1 fF of wiring on the pad, 7.2 fF of it to the substrate (trig, in the finger) and 2.0 fF to iovss.
-- The ballast adds 4.05 Ohm to each channel (1.45 by 24 um of unsilicided N+ at 67 Ohm per square, the kit's Magic extraction rules), which neither netlist holds. At the sink point a finger's two channels take 10 mV of the 0.4 V, so the sink current is about 2.5 % lower than the table gives, by hand calculation.
+- The pad capacitance of one finger is 69.27 fF from the schematic and 72.35 fF from signoff's extraction (tt, 27 C, pad and gate_top at 3.3 V, `pytest tests/test_finger_capacitance.py -s`). The extraction adds wiring on the pad, most of it to the substrate (trig, in the finger), and sets pre_layout=0, which takes out the model's gate fringe capacitance (see Cost of the ESD marking).
+- The unsilicided N+ lowers the sink current by about 3.7 % against the table, by hand calculation (see Cost of the ESD marking).
 
 ### Current density on the pull-down path
 
