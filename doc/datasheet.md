@@ -56,7 +56,7 @@ Our layout check, oltrig/finger_layout.py, measures ballast_um and source_block_
 
 The table compares the finger and array of 8cff914, which had a drain block only and were read by an extraction of ours with SalBlock set aside, with the cells drawn as above and read by signoff's extraction. The sink current and the pad capacitance are from `signoff sim signoff/padcells.toml array_dc --corner tt --at temp=27 --at vddio=3.3`, run on each revision. The gate figures are from `python3 -m study.gate_delay` on the finger's GDS of each revision, which reads each gate's resistance from the drawn poly (oltrig/gate_line.py) and steps a ladder of the bottom gate with the finger's devices as its load.
 
-| Figure | 8cff914 | ESD marking |
+| Figure | 8cff914 | d1785e6 |
 |---|---|---|
 | finger size (um) | 12.96 x 29.66 | 13.80 x 29.66 |
 | array size (um) | 64.80 x 33.26 | 69.00 x 33.26 |
@@ -84,11 +84,11 @@ The ring forms an N-well to substrate junction between iovss and trig. We measur
 | oltrig_stack_finger | 120.24 | 156.16 |
 | oltrig_stack_array | 601.22 | 554.24 |
 
-Neither the schematic nor our extraction holds a diode for this junction, so every trigger current quoted in this datasheet leaves it out. In normal operation trig is held at iovss and the junction has no bias. When the trigger current lifts trig in an ESD event, the junction is forward biased alongside the sources and takes part of that current.
+Neither the schematic nor signoff's extraction holds a diode for this junction, so every trigger current quoted in this datasheet leaves it out. In normal operation trig is held at iovss and the junction has no bias. When the trigger current lifts trig in an ESD event, the junction is forward biased alongside the sources and takes part of that current.
 
 ### Results
 
-The array's bench, benches/array_dc.py, solves the finger's four operating points with gate_esd at 0 V and runs one AC point for the pad capacitance, with the pad at VDDIO and every gate off. The figures below are from `signoff sim signoff/padcells.toml array_dc --corner X --at temp=-40,27,125` on signoff's extraction of the array, at the revision that brought the ESD marking.
+The array's bench, benches/array_dc.py, solves the finger's four operating points with gate_esd at 0 V and runs one AC point for the pad capacitance, with the pad at VDDIO and every gate off. The figures below are from `signoff sim signoff/padcells.toml array_dc --corner X --at temp=-40,27,125` on signoff's extraction of the array at d1785e6.
 
 | Corner | Temp (C) | isink_ma at VDDIO 3.0 V | isink_ma at VDDIO 3.3 V | pad_cap_ff at VDDIO 3.3 V |
 |---|---|---|---|---|
