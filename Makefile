@@ -98,9 +98,10 @@ pad-study: build/gds/oltrig_pullup.gds $(VENV)/.done
 
 # SIGN-OFF
 # The well-fed bench runs on the trigger's netlist from signoff and takes the
-# pull-up's, also written by `signoff extract`, from build/extracted.
+# pull-up's, also written by `signoff extract`, from build/extracted. The
+# trig bounce bench runs on the array's and takes the 6-diode trigger's.
 # signoff exits 0 on SIGNOFF OPEN; the last line is kept so CI shows the verdict.
-signoff: views lvs-extracted build/extracted/oltrig_pullup.spice
+signoff: views lvs-extracted build/extracted/oltrig_pullup.spice build/extracted/oltrig_trigger_d6.spice
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }
 	@echo "Pending rows:"; cat signoff/pending
