@@ -12,7 +12,10 @@ XD7 iovss base7 base6 pnpMPA a=1.4p p=5.4u
 XD8 iovss cathode base7 pnpMPA a=1.4p p=5.4u
 XP1 p1_drain gate cathode cathode sg13_hv_pmos w=10u l=0.5u ng=1
 XSERIES trig half p1_drain p1_drain sg13_hv_pmos w=10u l=0.5u ng=1
-XN1 trig gate iovss iovss sg13_hv_nmos w=2u l=0.6u ng=1
+XN1_1 trig gate iovss iovss sg13_hv_nmos w=10u l=0.6u ng=1
+XN1_2 trig gate iovss iovss sg13_hv_nmos w=10u l=0.6u ng=1
+XN1_3 trig gate iovss iovss sg13_hv_nmos w=10u l=0.6u ng=1
+XN1_4 trig gate iovss iovss sg13_hv_nmos w=10u l=0.6u ng=1
 XRGATE iovdd gate iovss rppd w=0.5u l=20u
 XDIVIDER_TOP half half iovdd iovdd sg13_hv_pmos w=0.5u l=12u ng=1
 XDIVIDER_BOTTOM iovss iovss half half sg13_hv_pmos w=0.5u l=12u ng=1

@@ -117,7 +117,7 @@ def test_reference_netlist_holds_the_stated_devices():
     assert diodes[-1] == "xd6 iovss cathode base5 pnpMPA a=1.4p p=5.4u"
     assert "xp1 p1_drain gate cathode cathode sg13_hv_pmos w=10u l=0.5u ng=1" in lines
     assert "xseries trig half p1_drain p1_drain sg13_hv_pmos w=10u l=0.5u ng=1" in lines
-    assert "xn1 trig gate iovss iovss sg13_hv_nmos w=2u l=0.6u ng=1" in lines
+    assert "xn1 trig gate iovss iovss sg13_hv_nmos w=40u l=0.6u ng=1" in lines
     assert lines[-1] == ".ends"
 
 

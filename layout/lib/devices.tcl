@@ -87,6 +87,43 @@ proc hv_mos {kind width length {tie below} {gate_at {}}} {
     return [dict create source $source drain $drain gate $gate well $well]
 }
 
+# FINGER ROW
+# Gates stand side by side in the frame of devices.tcl, and each pair of
+# neighbours shares the strip between them. A strip wide enough for two
+# contact columns gets two. Every strip gets its Metal1, and poly beyond the
+# active, vias and straps are left to the caller. Returns the strips' Metal1
+# and the channels, in cell coordinates.
+
+proc finger_row {kind width length gates strip} {
+    if {$kind eq "p"} {
+        lassign {hvpdiff hvpdc hvpmos} diffusion contact channel
+    } else {
+        lassign {hvndiff hvndc hvnmos} diffusion contact channel
+    }
+    set pair [expr {2 * [rule Cnt.a] + [rule Cnt.b]}]
+    set columns [expr {$strip >= $pair + 2 * [rule Cnt.f] ? $pair : [rule Cnt.a]}]
+    set enclosure [rule Cnt.c]
+    set inset [expr {$enclosure - [rule M1.c1]}]
+
+    set strips {}
+    set channels {}
+    for {set index 0} {$index <= $gates} {incr index} {
+        set u1 [expr {$index * ($strip + $length)}]
+        set u2 [expr {$u1 + $strip}]
+        set middle [expr {($u1 + $u2) / 2.0}]
+        frame_rect $diffusion $u1 0 $u2 $width
+        frame_contacts $diffusion $contact [expr {$middle - $columns / 2.0}] $enclosure [expr {$middle + $columns / 2.0}] [expr {$width - $enclosure}]
+        set metal [frame_box $u1 $inset $u2 [expr {$width - $inset}]]
+        paint_rect metal1 {*}$metal
+        lappend strips $metal
+        if {$index < $gates} {
+            frame_rect $channel $u2 0 [expr {$u2 + $length}] $width
+            lappend channels [frame_box $u2 0 [expr {$u2 + $length}] $width]
+        }
+    }
+    return [dict create strips $strips channels $channels]
+}
+
 # RPPD
 # A straight bar along x from its left head. Magic leaves EXTBlock out of its
 # GDS, and without it the bar reads back as plain poly, so the block is given
