@@ -83,7 +83,8 @@ def write_deck(deck, header, netlist, cell, vddio, vtol):
 
 
 # RESULT
-# Every value must be a finite number and the run must reach its stop time.
+# Every value must be a finite number, and the run must reach its stop time
+# with at least one point for each step.
 
 def read_run(raw):
     try:
@@ -96,6 +97,7 @@ def read_run(raw):
         bad = next((value for value in columns[name] if not math.isfinite(value)), None)
         if bad is not None:
             raise BounceError(f"{raw}: {name} holds {bad}, not a finite number")
+
     times = columns["time"]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise BounceError(f"{raw}: time does not rise at every point")
