@@ -42,6 +42,9 @@ proc trigger_circuit {diodes} {
     set n1_span [expr {($n1_fingers + 1) * $n1_strip + $n1_fingers * $n1_length}]
     set n1_x [expr {$top_x - 1.62 - $n1_span}]
     set n1_top [expr {$mos_y + $n1_width}]
+    if {$n1_top < $mos_y + 6.0} {
+        error "N1 fingers of $n1_width um end below the trig port, whose vias would short them to the gate pad"
+    }
 
     # DEVICES
     set string [diode_string $diodes $string_x $string_y]
