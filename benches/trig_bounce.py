@@ -1,3 +1,4 @@
+import bisect
 import math
 import sys
 from pathlib import Path
@@ -52,8 +53,8 @@ def joined_netlist(folder, array, trigger):
 
 
 # DECK
-# Gear integration with a fixed largest step, because the trapezoidal rule
-# rings on the stiff trig node and the ringing would read as bounce.
+# Gear integration, as in the stress checker's transients, so that no
+# trapezoidal ringing on trig can read as bounce.
 
 def drive(vtol):
     return f"pwl(0 0 {RISE!r} 0 {RISE + EDGE!r} {vtol!r} {FALL!r} {vtol!r} {FALL + EDGE!r} 0)"
@@ -113,8 +114,7 @@ def read_run(raw):
 # edge, or the hold is too short for the figures of the next edge.
 
 def level_at(times, values, time):
-    index = next(index for index, instant in enumerate(times) if instant >= time)
-    return values[index]
+    return values[min(bisect.bisect_left(times, time), len(times) - 1)]
 
 
 def trig_figures(columns):
