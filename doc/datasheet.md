@@ -104,7 +104,7 @@ In the DC case the pad bar and the pad stripe come closest to the limit, at two 
 
 ## Trigger circuits
 
-The trigger circuit feeds the P+ trigger strips of the stack fingers. A string of m pnpMPA units runs from the pad to P1. Each unit's N-well base feeds the next unit's emitter, and every collector is the substrate. P1 turns on when the pad rises above VDDIO by its own |VSG| plus the string drop, and the current then flows through the series device into trig. N1 holds trig at iovss in normal operation. With VDDIO at 0 V, as in an ESD event on an unpowered chip, the gates of P1, N1 and the series device are at 0 V, so P1 conducts once the pad exceeds the string drop and two thresholds.
+The trigger circuit feeds the P+ trigger strips of the stack fingers. A string of m pnpMPA units runs from the pad to P1. Each unit's N-well base feeds the next unit's emitter, and every collector is the substrate. P1 turns on when the pad rises above VDDIO by its own |VSG| plus the string drop, and the current then flows through the series device into trig. N1 holds trig at iovss in normal operation, on the pad's edges as well as against leakage (see N1 and the array's body below). With VDDIO at 0 V, as in an ESD event on an unpowered chip, the gates of P1, N1 and the series device are at 0 V, so P1 conducts once the pad exceeds the string drop and two thresholds.
 
 | Cell | Diodes | Size (um) |
 |---|---|---|
@@ -126,7 +126,7 @@ Every cell has the same devices apart from the string length.
 | string unit | pnpMPA | emitter 2.0 x 0.7 | emitter on the previous base, collector on the substrate |
 | P1 | sg13_hv_pmos | 10 / 0.5 | cathode to p1_drain, gate on gate, own N-well on its source |
 | series device | sg13_hv_pmos | 10 / 0.5 | p1_drain to trig, gate on half, own N-well on its source |
-| N1 | sg13_hv_nmos | 2 / 0.6 | trig to iovss, gate on gate |
+| N1 | sg13_hv_nmos | 4 x 10 / 0.6, one row of four fingers | trig to iovss, gate on gate |
 | gate resistor | rppd | 0.5 x 20 | iovdd to gate |
 | divider | two sg13_hv_pmos, diode-connected | 0.5 / 12 each | iovdd to half to iovss, each in its own N-well on its source |
 
@@ -149,6 +149,35 @@ We compared the alternatives once on the reference netlists of the stated design
 | oltrig_trigger_d8 | pMOS, gate at the divider (built) | 0.00 to 0.94 | 0.23 to 1.14 |
 | oltrig_trigger_d8 | pMOS, gate at iovss | 0.20 to 1.85 | 0.00 to 0.17 |
 | oltrig_trigger_d8 | nMOS, gate at iovdd | 0.34 to 1.87 | 0.00 to 0.00 |
+
+### N1 and the array's body
+
+trig is the body of every channel in the array, and the array's ten drain junctions couple each pad edge into it. In normal operation N1 alone holds trig at iovss, because the fingers have no substrate contact of their own. N1 is therefore sized for the pad's edges. It stands as one row of four 10/0.6 um fingers left of the divider, and the cells keep their sizes.
+
+The bench benches/trig_bounce.py joins the array's netlist to the 6-diode trigger's netlist from `signoff extract`, with the trigger's anode on the pad and trig left free. The pad is driven through 50 Ohm from 0 V to 5.5 V and back with 1 ns edges, each followed by a 100 ns hold. gate_top and iovdd are at VDDIO, and gate_bottom, gate_esd and iovss at 0 V. The run uses Gear integration with a 5 ps largest step, and the bench fails if trig is more than 10 mV from iovss when an edge starts. It prints the most positive and the most negative trig (trig_high_v, trig_low_v) and the larger magnitude of the two (trig_peak_v), which the row trig_bounce holds to 0.3 V.
+
+| N1 | Revision | VDDIO (V) | trig_high_v (V) | trig_low_v (V) |
+|---|---|---|---|---|
+| 2 / 0.6 | fc03bfc | 3.0 | 0.751 | -1.756 |
+| 2 / 0.6 | fc03bfc | 3.3 | 0.749 | -1.769 |
+| 4 x 7.5 / 0.6 | c42f53f with 7.5 um fingers | 3.0 | 0.314 | -0.298 |
+| 4 x 7.5 / 0.6 | c42f53f with 7.5 um fingers | 3.3 | 0.293 | -0.286 |
+| 4 x 10 / 0.6 | b3fb4af | 3.0 | 0.235 | -0.231 |
+| 4 x 10 / 0.6 | b3fb4af | 3.3 | 0.221 | -0.220 |
+
+The table gives the three widths we compared at the worst corner, ss and 125 C. The 2 um and 10 um rows come from `signoff sim signoff/padcells.toml trig_bounce --at temp=-40,27,125 --at vddio=3.0,3.3` and the 7.5 um rows from the same command with `--corner ss --at temp=125`. The 7.5 um fingers were drawn by setting n1_width to 7.5 in layout/lib/trigger.tcl and the same width in the 6-diode schematic, and were not committed. With 2 um the array's source junctions are forward biased on the rise and N1's drain on the fall. In every run of the 2 um and 10 um designs the positive peak comes on the rise edge and the negative one on the fall edge. N1 at 30 um still misses the row at VDDIO 3.0 V, where its gate drive is lowest.
+
+The same run on b3fb4af gives the figures below, the largest magnitude of each corner over the three temperatures and both VDDIO values.
+
+| Corner | trig_peak_v (V) | at | Edge |
+|---|---|---|---|
+| tt | 0.208 | 125 C, VDDIO 3.0 V | rise |
+| ss | 0.235 | 125 C, VDDIO 3.0 V | rise |
+| ff | 0.182 | 125 C, VDDIO 3.0 V | fall |
+
+The figures are high rather than low, because the netlists hold neither the N-well ring's junction from trig to iovss nor the substrate between the fingers' strips and the pad's guard ring. Both would hold trig closer to iovss.
+
+The wider N1 moves none of the trigger figures in the tables below at their printed precision. Between fc03bfc and c42f53f, `signoff sim signoff/padcells.toml trigger_d4` (and likewise trigger_d6 and trigger_d8) moved von_v, vesd_v, iesd_ma and leak_na by less than 0.01 % in every run, because every trigger bench holds trig at 0 V, where N1 carries no current. With VDDIO at 0 V the gate of N1 is at 0 V too, so N1 is off in the ESD case that vesd_v and iesd_ma describe.
 
 ### String unit
 
