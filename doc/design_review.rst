@@ -178,6 +178,23 @@ that cover them.
        20.9 s on the finger and 17.5 and 23.3 s on the array in two runs
        each. The slices, the pad's transient rows and the ring are not built
        yet and get their lines when they are.
+   * - R17
+     - The extracted array joined to the extracted 6-diode trigger with trig
+       free, the pad driven 0 to 5.5 V and back through 50 Ohm with 1 ns
+       edges, gate_top at VDDIO and the other gates at 0 V. With N1 at
+       2/0.6 um trig rose to +0.97 V (ss, -40 C, VDDIO 3.3 V) and fell to
+       -1.77 V (ss, 125 C, VDDIO 3.3 V), which forward biases the array's
+       sources on the rise and N1's drain on the fall.
+     - high
+     - N1 is four 10/0.6 um fingers (40 um) in every trigger cell, left of
+       the divider, and the cells keep their sizes. 30 um still missed at
+       ss, 125 C, VDDIO 3.0 V (0.314 V). The trigger cells' turn-on and ESD
+       figures moved by less than 0.01 %.
+     - The bench ``trig_bounce`` and its row of the same name (at most
+       0.3 V) at every corner, -40, 27 and 125 C, VDDIO 3.0 and 3.3 V: at
+       most 0.234 V (ss, 125 C, VDDIO 3.0 V, rise) on 927ed25
+       (``signoff sim signoff/padcells.toml trig_bounce``). The datasheet
+       tables the widths compared.
    * - R18
      - The pending list held ``tool:`` rows for the finger's and the
        array's lvs, because Magic reads unsilicided N+ beside a gate as

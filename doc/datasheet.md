@@ -84,7 +84,7 @@ The ring forms an N-well to substrate junction between iovss and trig. We measur
 | oltrig_stack_finger | 120.24 | 156.16 |
 | oltrig_stack_array | 601.22 | 554.24 |
 
-Neither the schematic nor signoff's extraction holds a diode for this junction, so every trigger current quoted in this datasheet leaves it out. In normal operation trig is held at iovss and the junction has no bias. When the trigger current lifts trig in an ESD event, the junction is forward biased alongside the sources and takes part of that current.
+Neither the schematic nor signoff's extraction holds a diode for this junction, so every trigger current quoted in this datasheet leaves it out. In normal operation N1 holds trig at iovss, and a 1 ns pad edge between 0 V and 5.5 V moves trig by at most 0.234 V (row trig_bounce, see N1 and the array's body), so the junction stays off. When the trigger current lifts trig in an ESD event, the junction is forward biased alongside the sources and takes part of that current.
 
 ### Results
 
@@ -191,17 +191,17 @@ The bench benches/trig_bounce.py joins the array's netlist to the 6-diode trigge
 | 2 / 0.6 | fc03bfc | 3.3 | 0.749 | -1.769 |
 | 4 x 7.5 / 0.6 | c42f53f with 7.5 um fingers | 3.0 | 0.314 | -0.298 |
 | 4 x 7.5 / 0.6 | c42f53f with 7.5 um fingers | 3.3 | 0.293 | -0.286 |
-| 4 x 10 / 0.6 | b3fb4af | 3.0 | 0.235 | -0.231 |
-| 4 x 10 / 0.6 | b3fb4af | 3.3 | 0.221 | -0.220 |
+| 4 x 10 / 0.6 | 927ed25 | 3.0 | 0.234 | -0.230 |
+| 4 x 10 / 0.6 | 927ed25 | 3.3 | 0.220 | -0.219 |
 
-The table gives the three widths we compared at the worst corner, ss and 125 C. The 2 um and 10 um rows come from `signoff sim signoff/padcells.toml trig_bounce --at temp=-40,27,125 --at vddio=3.0,3.3` and the 7.5 um rows from the same command with `--corner ss --at temp=125`. The 7.5 um fingers were drawn by setting n1_width to 7.5 in layout/lib/trigger.tcl and the same width in the 6-diode schematic, and were not committed. With 2 um the array's source junctions are forward biased on the rise and N1's drain on the fall. In every run of the 2 um and 10 um designs the positive peak comes on the rise edge and the negative one on the fall edge. N1 at 30 um still misses the row at VDDIO 3.0 V, where its gate drive is lowest.
+The table gives the three widths we compared at the worst corner, ss and 125 C. The 2 um and 10 um rows come from `signoff sim signoff/padcells.toml trig_bounce --at temp=-40,27,125 --at vddio=3.0,3.3` and the 7.5 um rows from the same command with `--corner ss --at temp=125`. The 2 um and 7.5 um runs took the array's netlist from the extraction of ours that 8cff914 still had, and the 10 um run signoff's extraction of the array under its ESD marking, whose larger sources add junction capacitance from trig to iovss. The same 10 um design on our old extraction (b3fb4af) gave 0.235 V at VDDIO 3.0 V. The 7.5 um fingers were drawn by setting n1_width to 7.5 in layout/lib/trigger.tcl and the same width in the 6-diode schematic, and were not committed. With 2 um the array's source junctions are forward biased on the rise and N1's drain on the fall. In every run of the 2 um and 10 um designs the positive peak comes on the rise edge and the negative one on the fall edge. N1 at 30 um still misses the row at VDDIO 3.0 V, where its gate drive is lowest.
 
-The same run on b3fb4af gives the figures below, the largest magnitude of each corner over the three temperatures and both VDDIO values.
+The same run on 927ed25 gives the figures below, the largest magnitude of each corner over the three temperatures and both VDDIO values.
 
 | Corner | trig_peak_v (V) | at | Edge |
 |---|---|---|---|
-| tt | 0.208 | 125 C, VDDIO 3.0 V | rise |
-| ss | 0.235 | 125 C, VDDIO 3.0 V | rise |
+| tt | 0.207 | 125 C, VDDIO 3.0 V | rise |
+| ss | 0.234 | 125 C, VDDIO 3.0 V | rise |
 | ff | 0.182 | 125 C, VDDIO 3.0 V | fall |
 
 The figures are high rather than low, because the netlists hold neither the N-well ring's junction from trig to iovss nor the substrate between the fingers' strips and the pad's guard ring. Both would hold trig closer to iovss.
