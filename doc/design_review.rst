@@ -418,5 +418,7 @@ covers it. The study's runs are named by their bench and corner, for example
        check widened XWELL_SUPPLY to 8/0.5 um, which held the well to
        3.09 V. The row pullup_edge_stress, open at VDDIO 3.3 V, and the
        pad's receive edge row keep it open until the pull-up is redrawn.
-     - ``receive_edge``, run ``fall``, at every corner, where trig's bounce
-       (R17) is the larger miss.
+     - ``receive_edge``, run ``fall``, at every corner. trig's bounce (R17)
+       was the larger miss there until N1 grew. A rerun of the receive edge
+       on 927ed25 gives XWELL_SUPPLY up to 1.032 at VDDIO 3.0 V and 1.095
+       at 3.3 V (ss, 125 C).

@@ -108,7 +108,7 @@ The study runs every case at the three corners of the kit's I/O cells, at -40, 2
 
 At VDDIO 3.0 V every device stays within its rating in every case but two:
 
-- The 1 ns fall of the pad from 5.5 V. The array's drain junctions take trig below iovss, and the trigger's N1 sees more than 3.3 V from gate to drain. This is R17 of the plan's review. The study ran with N1 at 2/0.6 um, and N1 has since become four 10/0.6 um fingers, which keep trig within 0.234 V on the array's own bench (row trig_bounce). The study has not been rerun with it. The pull-up's floating well also lags the fall, and the review found XWELL_SUPPLY 1 % past its rating there (P5 of the review table).
+- The 1 ns fall of the pad from 5.5 V. The array's drain junctions take trig below iovss, and the trigger's N1 sees more than 3.3 V from gate to drain. This is R17 of the plan's review. The study ran with N1 at 2/0.6 um, and N1 has since become four 10/0.6 um fingers, which keep trig within 0.234 V on the array's own bench (row trig_bounce). The study as a whole has not been rerun with it. A rerun of the receive edge alone at every corner (`python3 -m study.pad_circuit --only receive_edge` on 927ed25, kept out of this note's tables) moves the fall's worst device from N1 to the pull-up's XWELL_SUPPLY, at up to 1.032 at VDDIO 3.0 V and 1.095 at 3.3 V (ss, 125 C), so P5 is now the miss on the fall. The pull-up's floating well also lags the fall, and the review found XWELL_SUPPLY 1 % past its rating there (P5 of the review table).
 - A 1 ns edge to 5.5 V from a pad that the pull-up had driven to VDDIO after a turnaround, at ss, -40 C. The top gate is lifted less from VDDIO than from 0 V, and the top device passes its rating by 1.2 %. The plain edge from VDDIO meets it with no margin at the same corner.
 
 At VDDIO 3.3 V every case misses by 4 to 8 %, and the fall by up to 18 %. The misses lie in the VDDIO-domain gates, the shifters, the pad sense and the receiver, where switching edges couple a node 0.1 to 0.3 V past a rail while a neighbour holds the other rail. The pull-up's own edge row misses at 3.3 V in the same way. The layout issue must find that margin, for example by running the gates from a supply a few hundred millivolts below VDDIO and levelling up only the final drivers.
