@@ -80,7 +80,7 @@ CI must end within 60 minutes on a 2-core machine. The times below come from `ba
 | sign-off, the fault runs included | 560 |
 | whole .ci/run | 762 |
 
-The study check's time is that of `make study-check` run alone afterwards on the same clone and cores (6.6 s). In the sign-off, signoff's logic check took 178 s, its spec check 455 s, the five fault runs 104 s and drc 21 s for all six cells. The checks run side by side, so these times add up to more than the sign-off's. Run alone with `signoff sim` on the same clone and cores, each with its netlist extraction, the pull-up's DC bench took 28 s for its 19 runs, the release bench 37 s for its 18 runs and the well-fed bench 37 s for its 30 runs. The trig bounce bench took 167 s for its 18 runs on 88c7ed0. The earlier runs of this table (on 0afaefa) gave 223 s for the benches of the finger, the array and the trigger cells. signoff's three DRC decks, run alone on one GDS at a time on two cores with the GDS files of d88fcbe, took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each), so most of such a run is the decks' own start-up.
+The study check's time is that of `make study-check` run alone afterwards on the same clone and cores (6.6 s). In the sign-off, signoff's logic check took 178 s, its spec check 455 s, the five fault runs 104 s and drc 21 s for all six cells. The checks run side by side, so these times add up to more than the sign-off's. Run alone with `signoff sim` on the clone of 0f95ca1 that the previous table came from, on the same cores and each with its netlist extraction, the pull-up's DC bench took 28 s for its 19 runs, the release bench 37 s for its 18 runs and the well-fed bench 37 s for its 30 runs. The trig bounce bench, run alone in the same way on the clone of 88c7ed0, took 167 s for its 18 runs. The earlier runs of this table (on 0afaefa) gave 223 s for the benches of the finger, the array and the trigger cells. signoff's three DRC decks, run alone on one GDS at a time on two cores with the GDS files of d88fcbe, took 19.6 and 20.9 s on the finger and 17.5 and 23.3 s on the array (two runs each), so most of such a run is the decks' own start-up.
 
 ## Repository
 
