@@ -319,10 +319,10 @@ Pad circuit review
 The pad's circuit was chosen by the schematic study of ``doc/pad_circuit.md``
 (``make pad-study``) before its layout. The plan's findings R12 to R14 bind
 it, and one reviewer, given only the pad's requirements and the design note,
-worked cases at the worst corners by transient runs. Each row gives the
-failing case, its severity, the fix or the reason for none, and the run that
-covers it. The study's runs are named by their bench and corner, for example
-``turnaround_low ss_-40_3.0``, in ``build/study/pad_circuit``.
+worked cases P1 to P5 at the worst corners by transient runs. Each row gives
+the failing case, its severity, the fix or the reason for none, and the run
+that covers it. The study's runs are named by their bench and corner, for
+example ``turnaround_low ss_-40_3.0``, in ``build/study/pad_circuit``.
 
 .. list-table::
    :header-rows: 1
@@ -422,3 +422,9 @@ covers it. The study's runs are named by their bench and corner, for example
        was the larger miss there until N1 grew. A rerun of the receive edge
        on 927ed25 gives XWELL_SUPPLY up to 1.032 at VDDIO 3.0 V and 1.095
        at 3.3 V (ss, 125 C).
+   * - P6
+     - After a power-up to VDD 1.08 V at VDDIO 3.3 V (ss at 27 C and 125 C,
+       tt and ff at 125 C) vdd_low stays asserted, so the pad does not drive.
+     - high
+     - Open with the pad.
+     - No study case: each starts with vdd_low released.

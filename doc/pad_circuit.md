@@ -36,7 +36,7 @@ The pull-up drives the pad high through its 80/0.5 um pMOS. Its drive comes from
 
 ## Predriver
 
-Two level shifters bring c2p and c2p_en from VDD to VDDIO. Each is a latch of thick-oxide devices pulled by thick-oxide input nMOS from thin-oxide inverters on VDD. The VDD-low detector is a thick-oxide nMOS with its gate on vdd against a 1.6 MOhm rhigh load, and its output, vdd_low, is high whenever VDD is below about 0.8 V. While vdd_low is high both shifters are forced to 0 from any state, and they also stay at 0 while VDDIO comes up with VDD at 0 V. The driver is therefore off whenever VDD is low (S3).
+Two level shifters bring c2p and c2p_en from VDD to VDDIO. Each is a latch of thick-oxide devices pulled by thick-oxide input nMOS from thin-oxide inverters on VDD. The VDD-low detector is a thick-oxide nMOS with its gate on vdd against a 1.6 MOhm rhigh load. Its output, vdd_low, asserts as VDD falls below about 0.8 V. As VDD rises it releases only above 1.08 V at VDDIO 3.3 V at ss, 27 C and 125 C, and at tt and ff, 125 C, so after a power-up to VDD 1.08 V the pad fails to drive at those corners. While vdd_low is high both shifters are forced to 0 from any state, and they also stay at 0 while VDDIO comes up with VDD at 0 V. The driver is therefore off whenever VDD is low (S3).
 
 The hold latch remembers whether the pad was last above VDDIO. The pad sense sets it when the pad rises a few tens of millivolts above VDDIO and clears it when the pad falls below about 2.5 V. With hold clear the predriver is an ordinary tri-state predriver:
 
@@ -98,13 +98,14 @@ When VDD falls while the driver is enabled, the detector forces both shifters to
 ## Operating conditions
 
 - VDDIO 3.0 to 3.3 V, as for the cells. See Results for what the study found at 3.3 V.
+- VDD 1.08 to 1.32 V. At VDDIO 3.3 V the pad fails to drive at the bottom of that range after a power-up, at the corners that Predriver names, because vdd_low stays asserted.
 - A bus held above VDDIO from outside while the driver is enabled is contention, as the plan states. The limited pull-down then sinks its 100 uA, and once XBLEED has let the pump's lift decay the top device sees the drain-to-source voltage that the DC table gives as contention VDS.
 - The turnaround takes the time of the tables, because the pull-down is limited until the pad is below 2.5 V. The study ran it with 50 pF. The pump's lift decays through XBLEED with a time constant of some 20 us, so a bus that takes more than a few microseconds to discharge is outside the study.
 - An open-drain bus pulled up to 5 V must source less than the limited current, about 100 uA, into a pad at 2.5 V. A stronger pull-up, for example 10 kOhm to 5 V, holds the pad above 2.5 V, so the driver enabled low never leaves the limited mode.
 
 ## Results
 
-The study runs every case at the three corners of the kit's I/O cells, at -40, 27 and 125 C and at VDDIO 3.0 and 3.3 V, on the flattened schematics with the pull-up's well junction added from its drawn well. The stress figure is the largest device voltage over its rating at any sample of a run, from the project's stress checker. Every case starts from a low pad, whose operating point is well defined, and builds any other history by transient, because a pad held high in an operating point leaves the stack's middle nodes to leakage of femtoamperes at -40 C. The cases that the review of the circuit found run at the review's corners and at the typical corner.
+The study runs every case at the three corners of the kit's I/O cells, at -40, 27 and 125 C and at VDDIO 3.0 and 3.3 V, on the flattened schematics with the pull-up's well junction added from its drawn well. The stress figure is the largest device voltage over its rating at any sample of a run, from the project's stress checker. Every case starts from a low pad, whose operating point is well defined, and builds any other history by transient, because a pad held high in an operating point leaves the stack's middle nodes to leakage of femtoamperes at -40 C. The cases at VDD 1.08 V, the ss rows, start from an operating point with vdd_low released, which a power-up does not reach at VDDIO 3.3 V. There, at ss, 27 C and 125 C, the pad fails to drive after a power-up, so those rows of the DC and transient tables do not describe a chip that has powered up. The cases that the review of the circuit found run at the review's corners and at the typical corner.
 
 At VDDIO 3.0 V every device stays within its rating in every case but two:
 
