@@ -279,10 +279,10 @@ via1_area [expr {$gate_middle - 0.1}] [expr {$pass_top - 0.4}] [expr {$gate_midd
 # Gate strap
 # The column rises past the gate bar, so the strap climbs between the
 # pull-up and the column to the reset row's gate contact, which joins the
-# gate strip under the gate line.
-set riser [expr {([lindex $last_source 2] + $column_x) / 2.0}]
-set riser_left [expr {$riser - $line / 2.0}]
-set riser_right [expr {$riser + $line / 2.0}]
+# gate strip under the gate line. The riser runs beside the reset row's
+# 0.6 um strip, so it stands M1.e from the column.
+set riser_right [expr {$column_x - [rule M1.e]}]
+set riser_left [expr {$riser_right - $line}]
 paint_rect metal1 $gate_left [expr {$array_top + 0.2}] $riser_right [expr {$array_top + 0.7}]
 paint_rect metal1 $riser_left [expr {$array_top + 0.2}] $riser_right [expr {$reset_top + 0.7}]
 paint_rect pc [expr {$iovdd_gate - 0.08}] [expr {$reset_top + 0.42}] [expr {$iovdd_gate + 0.08}] [expr {$reset_top + 0.58}]

@@ -13,6 +13,7 @@ array set kit_rules {
     M1.a    0.16
     M1.b    0.18
     M1.c1   0.05
+    M1.e    0.22
     M2.c1   0.05
     Mn.a    0.20
     Mn.b    0.21
